@@ -1,0 +1,97 @@
+import pytest
+
+from odiris import chain
+from waves import NOMINAL, VDD, chain_waves, write_wrdata
+
+
+def judged(cases):
+    windows, errors, outside = chain.analyse(chain_waves(cases), VDD)
+    return windows, errors, outside
+
+
+def test_nominal_run_has_no_errors_and_known_walk():
+    windows, errors, outside = judged(NOMINAL)
+    assert (errors, outside) == (0, 0)
+    assert chain.missing_cases(windows) == []
+    assert chain.walk_ps(windows) == pytest.approx(60.0, abs=0.5)
+
+
+def test_delays_are_stop_minus_pulse_start():
+    windows, _, _ = judged(NOMINAL)
+    assert windows[0].delay_ps == pytest.approx(3000.0, abs=0.5)
+    assert windows[1].delay_ps == pytest.approx(2980.0, abs=0.5)
+
+
+def test_walk_is_the_same_in_either_order():
+    forward, _, _ = judged(NOMINAL)
+    backward, _, _ = judged(list(reversed(NOMINAL)))
+    assert chain.walk_ps(forward) == pytest.approx(chain.walk_ps(backward), abs=0.5)
+
+
+def test_latest_and_earliest_stop_found_wherever_they_stand():
+    early_first = [(2e-6, 0, 2.5e-9, 400e-12), (20e-6, 0, 3.3e-9, 400e-12)] + NOMINAL
+    late_first = [(2e-6, 0, 3.3e-9, 400e-12), (20e-6, 0, 2.5e-9, 400e-12)] + NOMINAL
+    for cases in (early_first, late_first):
+        windows, errors, _ = judged(cases)
+        assert errors == 0
+        assert chain.walk_ps(windows) == pytest.approx(800.0, abs=0.5)
+
+
+def test_arming_margin_is_timing_edge_minus_arm():
+    windows, _, _ = judged(NOMINAL)
+    assert windows[0].margin_ps == pytest.approx(400.0, abs=1.0)
+    assert min(w.margin_ps for w in windows if w.margin_ps is not None) == pytest.approx(400.0, abs=1.0)
+
+
+def test_missed_stop_counts_and_voids_walk():
+    cases = list(NOMINAL)
+    cases[7] = (200e-6, 1, None, 0)
+    windows, errors, _ = judged(cases)
+    assert errors == 1
+    assert chain.walk_ps(windows) is None
+
+
+def test_unwanted_stop_below_threshold_counts():
+    cases = list(NOMINAL)
+    cases[3] = (0.5e-6, 0, 3.0e-9, 400e-12)
+    _, errors, _ = judged(cases)
+    assert errors == 1
+
+
+def test_near_threshold_stop_must_be_on_time():
+    on_time = NOMINAL + [(1.1e-6, 0, 3.05e-9, 100e-12)]
+    late = NOMINAL + [(1.1e-6, 0, 8.0e-9, 100e-12)]
+    assert judged(on_time)[1] == 0
+    assert judged(late)[1] == 1
+
+
+def test_missing_case_is_reported():
+    windows, _, _ = judged(NOMINAL[:-1])
+    assert chain.missing_cases(windows) == ["0 uA with gc on"]
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / chain.FILE, chain_waves(NOMINAL), chain.VECTORS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert chain.main() == 0
+    out = capsys.readouterr().out
+    assert "stop_errors = 0" in out
+    assert "walk_ps = 60.0" in out
+
+
+def test_main_fails_without_waveforms(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert chain.main() == 1
+    assert "no such waveform file" in capsys.readouterr().out
+
+
+def test_main_fails_when_a_case_did_not_run(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / chain.FILE, chain_waves(NOMINAL[:4]), chain.VECTORS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert chain.main() == 1
+    out = capsys.readouterr().out
+    assert "cases that did not run" in out
+    assert "stop_errors" not in out
