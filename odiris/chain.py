@@ -21,6 +21,7 @@ NO_STOP_BELOW_UA = 0.7    # no stop allowed
 PULSE_FLOOR_UA = 0.02
 TIMING_TOLERANCE_PS = 120.0
 LATEST_STOP_NS = 10.0
+SUPPLY_UP = 0.9         # windows count once the supply is this far up
 
 # cases that every chain run must hold: (amplitude in uA, gc)
 REQUIRED = [(2.0, 0), (6.3, 0), (20.0, 0), (20.0, 1), (63.0, 1), (200.0, 1), (0.0, 0), (0.0, 1), (0.5, 0)]
@@ -51,6 +52,8 @@ def analyse(waves, vdd):
     windows = []
     # rearm is judged against the supply, which ramps at the start
     for start, end in intervals(time, waves["rearm"] - waves["supply"] / 2, 0.0, below=True):
+        if np.interp(start, time, waves["supply"]) < SUPPLY_UP * vdd:
+            continue
         middle = (time >= start) & (time <= end)
         gc = int(np.median(waves["gc"][middle]) > half)
         window = Window(start, end, gc)

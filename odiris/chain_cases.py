@@ -20,6 +20,10 @@ EDGE_NS = 0.1             # control edges
 RISE_NS = 0.5             # photodiode pulse edges
 FLAT_NS = 1.0             # 1.5 ns FWHM with 0.5 ns edges
 DEFAULT_CODE = 16
+FINE_BEFORE_NS = 0.2     # fine steps around each pulse
+FINE_AFTER_NS = 5.5
+FINE_PS = 20.0           # breakpoint spacing in the pulse windows
+MAX_PS = 2000.0          # largest step elsewhere
 
 
 @dataclass
@@ -129,22 +133,35 @@ def write(schedule, fine_ps, max_ps, vdd="{vdd}"):
     for case, start in zip(schedule, starts):
         if case.amplitude_ua <= 0:
             continue
-        t0 = start + PULSE_AT_NS - 0.5
-        t1 = start + PULSE_AT_NS + case.disturbance_at_ns + 6.0 if case.disturbance_ua else \
-            start + PULSE_AT_NS + 6.0
+        t0 = start + PULSE_AT_NS - FINE_BEFORE_NS
+        t1 = start + PULSE_AT_NS + FINE_AFTER_NS + (case.disturbance_at_ns if case.disturbance_ua else 0.0)
         count = int(round((t1 - t0) / step))
         marks += [(t0 + index * step, 0.0) for index in range(count + 1)]
     lines.append(f"Vmarks marks 0 PWL({pwl(marks)})")
     lines.append("Rmarks marks 0 1k")
 
     lines.append(f".tran {fine_ps}p {stop_ns:.0f}n 0 {max_ps}p")
-    return "\n".join(lines) + "\n"
+    return "\n".join(wrap(line) for line in lines) + "\n"
+
+
+def wrap(line, width=100):
+    """Fold a long card into continuation lines."""
+    if len(line) <= width or line.startswith("*"):
+        return line
+    folded, current = [], ""
+    for word in line.split(" "):
+        if current and len(current) + len(word) + 1 > width:
+            folded.append(current)
+            current = "+"
+        current = f"{current} {word}" if current else word
+    folded.append(current)
+    return "\n".join(folded)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--fine-ps", type=float, default=10.0)
-    parser.add_argument("--max-ps", type=float, default=500.0)
+    parser.add_argument("--fine-ps", type=float, default=FINE_PS)
+    parser.add_argument("--max-ps", type=float, default=MAX_PS)
     args = parser.parse_args()
     print(write(SCHEDULE, args.fine_ps, args.max_ps), end="")
 

@@ -76,3 +76,17 @@ def test_missing_file_fails_clearly(tmp_path):
 def test_bad_files_fail_clearly(name, message):
     with pytest.raises(WaveformError, match=message):
         read_wrdata(CASES / name, ["a", "b"])
+
+
+def test_settle_time_of_a_known_exponential():
+    from odiris.startup import settle_time
+    time = np.arange(0, 3e-6, 1e-9)
+    value = 0.6 - 0.6 * np.exp(-time / 100e-9)
+    # 0.6 exp(-t/tau) = 2 mV at t = tau ln(300)
+    assert settle_time(time, value) == pytest.approx(100e-9 * np.log(300), abs=2e-9)
+
+
+def test_settle_time_refuses_a_node_still_moving():
+    from odiris.startup import settle_time
+    time = np.arange(0, 3e-6, 1e-9)
+    assert settle_time(time, 0.1 * time / 1e-6) is None

@@ -1,0 +1,13 @@
+Odiris whole chain: pulse cases, gain control changes and rearm windows
+.include $ROOT/cells/odiris.spice
+.include $ROOT/benches/harness.sp
+.include $ROOT/benches/chain_stimulus.sp
+
+Varm_th arm_th_source 0 0.2
+
+.control
+save @ipd[current] v(stop) v(rearm) v(gc) v(crossing) v(xdut.arm) v(vdd)
+run
+wrdata chain.dat @ipd[current] v(stop) v(rearm) v(gc) v(crossing) v(xdut.arm) v(vdd)
+.endc
+.end

@@ -1,0 +1,195 @@
+TIA loops: differential and common-mode phase margins with gain control off and on
+
+* METHOD
+* Each case is two copies of the front end with the loop opened at one wire: one is driven by
+* a series voltage and one by a shunt current at the break (Tian's method). The return ratio is
+* T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(return)/v(forward) and Ti = -i(return)/i(forward).
+* Differential loops are opened at both feedback ends together with antiphase injection.
+
+* OUTPUT LOAD
+* The real shaper with cal low, its outputs loaded like the timing comparator inputs, and 20 fF
+* of wiring on each TIA output. Cinp and Cinn are stand-ins for the arming comparator inputs
+* until that cell is reworked.
+.subckt output_load outp outn vref ib vdd
+Xshaper outp outn vref vref trimp trimn 0 shp shn ib vdd 0 shaper
+Cshp shp 0 50f
+Cshn shn 0 50f
+Cinp outp 0 150f
+Cinn outn 0 150f
+XCwp outp 0 cparasitic c=20f
+XCwn outn 0 cparasitic c=20f
+.ends
+
+* FRONT END WITH EVERY LOOP BROUGHT OUT
+* Bias, TIA and replica as the top level wires them, with the photodiode model at pd and the
+* real next stages on the TIA outputs. The feedback ends (fb) and the common-mode loops (cm)
+* are ports, so that each case below closes all of them but one.
+.subckt frontend pd pdb tfbp tfbn rfbp rfbn tcmo1 tcmi1 tcmo2 tcmi2 rcmo1 rcmi1 rcmo2 rcmi2 gc_source vdd
+Iref vdd iref 50u
+Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias
+Cpd pd 0 0.35p
+Rgc gc_source gc 1k
+Xtia pd pdb tfbp tfbn outp outn tcmo1 tcmi1 tcmo2 tcmi2 gc ib_tia vdd 0 tia
+Xreplica pd pdb rfbp rfbn rcmo1 rcmi1 rcmo2 rcmi2 gc ib_rep vdd 0 replica
+Xload outp outn vref ib_shp vdd output_load
+.ends
+
+Vdd vdd 0 {vdd}
+Vgc_on gc_on 0 {vdd}
+Vgc_off gc_off 0 0
+
+* TIA loop, gc off
+Xtoff_v toff_v_pd toff_v_pdb toff_v_xp toff_v_xn toff_v_pd toff_v_pdb toff_v_t1o toff_v_t1o toff_v_t2o toff_v_t2o toff_v_r1o toff_v_r1o toff_v_r2o toff_v_r2o gc_off vdd frontend
+Vxtoff_vp toff_v_xp toff_v_pd dc 0 ac 0.5
+Vxtoff_vn toff_v_xn toff_v_pdb dc 0 ac -0.5
+Xtoff_i toff_i_pd toff_i_pdb toff_i_xp toff_i_xn toff_i_pd toff_i_pdb toff_i_t1o toff_i_t1o toff_i_t2o toff_i_t2o toff_i_r1o toff_i_r1o toff_i_r2o toff_i_r2o gc_off vdd frontend
+Vxtoff_ip toff_i_xp toff_i_pd 0
+Vxtoff_in toff_i_xn toff_i_pdb 0
+Ixtoff_ip 0 toff_i_pd dc 0 ac 0.5
+Ixtoff_in 0 toff_i_pdb dc 0 ac -0.5
+
+* Combined TIA and replica loop, gc on
+Xton_v ton_v_pd ton_v_pdb ton_v_xp ton_v_xn ton_v_xp ton_v_xn ton_v_t1o ton_v_t1o ton_v_t2o ton_v_t2o ton_v_r1o ton_v_r1o ton_v_r2o ton_v_r2o gc_on vdd frontend
+Vxton_vp ton_v_xp ton_v_pd dc 0 ac 0.5
+Vxton_vn ton_v_xn ton_v_pdb dc 0 ac -0.5
+Xton_i ton_i_pd ton_i_pdb ton_i_xp ton_i_xn ton_i_xp ton_i_xn ton_i_t1o ton_i_t1o ton_i_t2o ton_i_t2o ton_i_r1o ton_i_r1o ton_i_r2o ton_i_r2o gc_on vdd frontend
+Vxton_ip ton_i_xp ton_i_pd 0
+Vxton_in ton_i_xn ton_i_pdb 0
+Ixton_ip 0 ton_i_pd dc 0 ac 0.5
+Ixton_in 0 ton_i_pdb dc 0 ac -0.5
+
+* TIA first-stage CM loop, gc off
+Xt1off_v t1off_v_pd t1off_v_pdb t1off_v_pd t1off_v_pdb t1off_v_pd t1off_v_pdb t1off_v_t1o t1off_v_t1i t1off_v_t2o t1off_v_t2o t1off_v_r1o t1off_v_r1o t1off_v_r2o t1off_v_r2o gc_off vdd frontend
+Vxt1off_v t1off_v_t1o t1off_v_t1i dc 0 ac 1
+Xt1off_i t1off_i_pd t1off_i_pdb t1off_i_pd t1off_i_pdb t1off_i_pd t1off_i_pdb t1off_i_t1o t1off_i_t1i t1off_i_t2o t1off_i_t2o t1off_i_r1o t1off_i_r1o t1off_i_r2o t1off_i_r2o gc_off vdd frontend
+Vxt1off_i t1off_i_t1o t1off_i_t1i 0
+Ixt1off_i 0 t1off_i_t1i dc 0 ac 1
+
+* TIA output CM loop, gc off
+Xt2off_v t2off_v_pd t2off_v_pdb t2off_v_pd t2off_v_pdb t2off_v_pd t2off_v_pdb t2off_v_t1o t2off_v_t1o t2off_v_t2o t2off_v_t2i t2off_v_r1o t2off_v_r1o t2off_v_r2o t2off_v_r2o gc_off vdd frontend
+Vxt2off_v t2off_v_t2o t2off_v_t2i dc 0 ac 1
+Xt2off_i t2off_i_pd t2off_i_pdb t2off_i_pd t2off_i_pdb t2off_i_pd t2off_i_pdb t2off_i_t1o t2off_i_t1o t2off_i_t2o t2off_i_t2i t2off_i_r1o t2off_i_r1o t2off_i_r2o t2off_i_r2o gc_off vdd frontend
+Vxt2off_i t2off_i_t2o t2off_i_t2i 0
+Ixt2off_i 0 t2off_i_t2i dc 0 ac 1
+
+* TIA first-stage CM loop, gc on
+Xt1on_v t1on_v_pd t1on_v_pdb t1on_v_pd t1on_v_pdb t1on_v_pd t1on_v_pdb t1on_v_t1o t1on_v_t1i t1on_v_t2o t1on_v_t2o t1on_v_r1o t1on_v_r1o t1on_v_r2o t1on_v_r2o gc_on vdd frontend
+Vxt1on_v t1on_v_t1o t1on_v_t1i dc 0 ac 1
+Xt1on_i t1on_i_pd t1on_i_pdb t1on_i_pd t1on_i_pdb t1on_i_pd t1on_i_pdb t1on_i_t1o t1on_i_t1i t1on_i_t2o t1on_i_t2o t1on_i_r1o t1on_i_r1o t1on_i_r2o t1on_i_r2o gc_on vdd frontend
+Vxt1on_i t1on_i_t1o t1on_i_t1i 0
+Ixt1on_i 0 t1on_i_t1i dc 0 ac 1
+
+* TIA output CM loop, gc on
+Xt2on_v t2on_v_pd t2on_v_pdb t2on_v_pd t2on_v_pdb t2on_v_pd t2on_v_pdb t2on_v_t1o t2on_v_t1o t2on_v_t2o t2on_v_t2i t2on_v_r1o t2on_v_r1o t2on_v_r2o t2on_v_r2o gc_on vdd frontend
+Vxt2on_v t2on_v_t2o t2on_v_t2i dc 0 ac 1
+Xt2on_i t2on_i_pd t2on_i_pdb t2on_i_pd t2on_i_pdb t2on_i_pd t2on_i_pdb t2on_i_t1o t2on_i_t1o t2on_i_t2o t2on_i_t2i t2on_i_r1o t2on_i_r1o t2on_i_r2o t2on_i_r2o gc_on vdd frontend
+Vxt2on_i t2on_i_t2o t2on_i_t2i 0
+Ixt2on_i 0 t2on_i_t2i dc 0 ac 1
+
+.control
+ac dec 40 10k 30g
+let idx = vector(length(frequency))
+
+* TIA LOOP, GC OFF
+let tv = -(v(toff_v_xp)-v(toff_v_xn))/(v(toff_v_pd)-v(toff_v_pdb))
+let ix = i(vxtoff_ip)-i(vxtoff_in)
+let t = (tv*(-ix/(1+ix)) - 1)/(tv - ix/(1+ix) + 2)
+let tm = mag(t)
+let tp = cph(t)*180/pi
+let k = vecmin(idx + (tm ge 1)*1e9)
+if tm[0] > 1 and k < length(tm)
+  let ph = tp[k-1] + (tp[k]-tp[k-1])*log10(tm[k-1])/log10(tm[k-1]/tm[k])
+  let pm = 180 + ph - 360*floor((180 + ph + 180)/360)
+  let fc = frequency[k]/1e6
+  echo "TIA loop, gc off: crossover near $&fc MHz"
+  echo "pm_deg = $&pm"
+else
+  echo "TIA loop, gc off: no unity-gain crossover, no margin printed"
+end
+
+* COMBINED TIA AND REPLICA LOOP, GC ON
+let tv = -(v(ton_v_xp)-v(ton_v_xn))/(v(ton_v_pd)-v(ton_v_pdb))
+let ix = i(vxton_ip)-i(vxton_in)
+let t = (tv*(-ix/(1+ix)) - 1)/(tv - ix/(1+ix) + 2)
+let tm = mag(t)
+let tp = cph(t)*180/pi
+let k = vecmin(idx + (tm ge 1)*1e9)
+if tm[0] > 1 and k < length(tm)
+  let ph = tp[k-1] + (tp[k]-tp[k-1])*log10(tm[k-1])/log10(tm[k-1]/tm[k])
+  let pm = 180 + ph - 360*floor((180 + ph + 180)/360)
+  let fc = frequency[k]/1e6
+  echo "Combined TIA and replica loop, gc on: crossover near $&fc MHz"
+  echo "pm_deg = $&pm"
+else
+  echo "Combined TIA and replica loop, gc on: no unity-gain crossover, no margin printed"
+end
+
+* TIA FIRST-STAGE CM LOOP, GC OFF
+let tv = -v(t1off_v_t1o)/v(t1off_v_t1i)
+let ix = i(vxt1off_i)
+let t = (tv*(-ix/(1+ix)) - 1)/(tv - ix/(1+ix) + 2)
+let tm = mag(t)
+let tp = cph(t)*180/pi
+let k = vecmin(idx + (tm ge 1)*1e9)
+if tm[0] > 1 and k < length(tm)
+  let ph = tp[k-1] + (tp[k]-tp[k-1])*log10(tm[k-1])/log10(tm[k-1]/tm[k])
+  let pm = 180 + ph - 360*floor((180 + ph + 180)/360)
+  let fc = frequency[k]/1e6
+  echo "TIA first-stage CM loop, gc off: crossover near $&fc MHz"
+  echo "pm_cm_deg = $&pm"
+else
+  echo "TIA first-stage CM loop, gc off: no unity-gain crossover, no margin printed"
+end
+
+* TIA OUTPUT CM LOOP, GC OFF
+let tv = -v(t2off_v_t2o)/v(t2off_v_t2i)
+let ix = i(vxt2off_i)
+let t = (tv*(-ix/(1+ix)) - 1)/(tv - ix/(1+ix) + 2)
+let tm = mag(t)
+let tp = cph(t)*180/pi
+let k = vecmin(idx + (tm ge 1)*1e9)
+if tm[0] > 1 and k < length(tm)
+  let ph = tp[k-1] + (tp[k]-tp[k-1])*log10(tm[k-1])/log10(tm[k-1]/tm[k])
+  let pm = 180 + ph - 360*floor((180 + ph + 180)/360)
+  let fc = frequency[k]/1e6
+  echo "TIA output CM loop, gc off: crossover near $&fc MHz"
+  echo "pm_cm_deg = $&pm"
+else
+  echo "TIA output CM loop, gc off: no unity-gain crossover, no margin printed"
+end
+
+* TIA FIRST-STAGE CM LOOP, GC ON
+let tv = -v(t1on_v_t1o)/v(t1on_v_t1i)
+let ix = i(vxt1on_i)
+let t = (tv*(-ix/(1+ix)) - 1)/(tv - ix/(1+ix) + 2)
+let tm = mag(t)
+let tp = cph(t)*180/pi
+let k = vecmin(idx + (tm ge 1)*1e9)
+if tm[0] > 1 and k < length(tm)
+  let ph = tp[k-1] + (tp[k]-tp[k-1])*log10(tm[k-1])/log10(tm[k-1]/tm[k])
+  let pm = 180 + ph - 360*floor((180 + ph + 180)/360)
+  let fc = frequency[k]/1e6
+  echo "TIA first-stage CM loop, gc on: crossover near $&fc MHz"
+  echo "pm_cm_deg = $&pm"
+else
+  echo "TIA first-stage CM loop, gc on: no unity-gain crossover, no margin printed"
+end
+
+* TIA OUTPUT CM LOOP, GC ON
+let tv = -v(t2on_v_t2o)/v(t2on_v_t2i)
+let ix = i(vxt2on_i)
+let t = (tv*(-ix/(1+ix)) - 1)/(tv - ix/(1+ix) + 2)
+let tm = mag(t)
+let tp = cph(t)*180/pi
+let k = vecmin(idx + (tm ge 1)*1e9)
+if tm[0] > 1 and k < length(tm)
+  let ph = tp[k-1] + (tp[k]-tp[k-1])*log10(tm[k-1])/log10(tm[k-1]/tm[k])
+  let pm = 180 + ph - 360*floor((180 + ph + 180)/360)
+  let fc = frequency[k]/1e6
+  echo "TIA output CM loop, gc on: crossover near $&fc MHz"
+  echo "pm_cm_deg = $&pm"
+else
+  echo "TIA output CM loop, gc on: no unity-gain crossover, no margin printed"
+end
+.endc
+.end

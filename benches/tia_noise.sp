@@ -1,0 +1,68 @@
+TIA and replica: output noise to 1 GHz referred to the photodiode current, both gain settings
+
+* OUTPUT LOAD
+* The real shaper with cal low, its outputs loaded like the timing comparator inputs, and 20 fF
+* of wiring on each TIA output. Cinp and Cinn are stand-ins for the arming comparator inputs
+* until that cell is reworked.
+.subckt output_load outp outn vref ib vdd
+Xshaper outp outn vref vref trimp trimn 0 shp shn ib vdd 0 shaper
+Cshp shp 0 50f
+Cshn shn 0 50f
+Cinp outp 0 150f
+Cinn outn 0 150f
+XCwp outp 0 cparasitic c=20f
+XCwn outn 0 cparasitic c=20f
+.ends
+
+* FRONT END
+* Bias, TIA and replica as the top level wires them, with the photodiode model at pd, and the
+* real next stages on the TIA outputs.
+.subckt frontend pd outp outn gc_source vdd
+Iref vdd iref 50u
+Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias
+Cpd pd 0 0.35p
+Rgc gc_source gc 1k
+Xtia pd pdb pd pdb outp outn cmt1 cmt1 cmt2 cmt2 gc ib_tia vdd 0 tia
+Xreplica pd pdb pd pdb cmr1 cmr1 cmr2 cmr2 gc ib_rep vdd 0 replica
+Xload outp outn vref ib_shp vdd output_load
+.ends
+
+Vdd vdd 0 {vdd}
+Vgc_on gc_on 0 {vdd}
+Vgc_off gc_off 0 0
+Xoff pd_off outp_off outn_off gc_off vdd frontend
+Xon pd_on outp_on outn_on gc_on vdd frontend
+Ipd_off 0 pd_off dc 0 ac 1
+Ipd_on 0 pd_on dc 0 ac 1
+
+.control
+set errors = 0
+
+* GAIN CONTROL OFF
+* 20 points a decade from 1 kHz put index 80 at 10 MHz, where the midband Zt is read.
+noise v(outp_off,outn_off) Ipd_off dec 20 1k 1g
+setplot noise1
+let zt_off = onoise_spectrum[80]/inoise_spectrum[80]
+setplot noise2
+let noise_na = onoise_total/noise1.zt_off*1e9
+if noise1.zt_off > 1k
+  echo "noise_na = $&noise_na"
+else
+  echo "error: gc-off transimpedance at 10 MHz is $&noise1.zt_off Ohm"
+  set errors = 1
+end
+
+* GAIN CONTROL ON
+noise v(outp_on,outn_on) Ipd_on dec 20 1k 1g
+setplot noise3
+let zt_on = onoise_spectrum[80]/inoise_spectrum[80]
+setplot noise4
+let noise_gc_on_na = onoise_total/noise3.zt_on*1e9
+if noise3.zt_on > 100
+  echo "noise_gc_on_na = $&noise_gc_on_na"
+else
+  echo "error: gc-on transimpedance at 10 MHz is $&noise3.zt_on Ohm"
+  set errors = 1
+end
+.endc
+.end

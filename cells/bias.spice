@@ -1,0 +1,27 @@
+.subckt bias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd vss
+
+* REFERENCE
+XMN0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMN1 pref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMP0 pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+
+* BLOCK CURRENTS
+* One 50 uA PMOS output a block, each landing on the block's own diode-connected NMOS.
+XMP1 ib_tia pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP2 ib_rep pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP3 ib_shp pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP4 ib_tc pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP5 ib_arm pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+
+* COMMON-MODE REFERENCE
+* Diode at the current density of the TIA input pair, so vcm sits at the TIA and replica input
+* common mode (0.62 V at tt). The front end sets its own common mode and does not use it.
+XMN2 vcm iref vss vss sg13_lv_nmos w=0.8u l=1u ng=1 ; 10 uA
+XMP6 vcm vcm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* SHAPER REFERENCE
+* 0.583 of the supply (0.70 V at 1.2 V). Change the ratio in the lengths of XRV1 and XRV2.
+XRV1 vdd vref vss rppd w=0.5u l=27u b=0 ; 14 kOhm
+XRV2 vref vss vss rppd w=0.5u l=38u b=0 ; 19.8 kOhm
+XCV vref vss cap_cmim w=30u l=30u ; 1.35 pF against the trim currents
+.ends

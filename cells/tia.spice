@@ -1,0 +1,62 @@
+.subckt tia inp inn fbp fbn outp outn cmo1 cmi1 cmo2 cmi2 gc ib vdd vss
+
+* BIAS
+XMB0 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMB1 vcas ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMB2 tail ib vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ; 8 x ib for the output pair
+XMB3 cref cref vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; input pair density, so vcas tracks the input common mode
+XRB cref vcas vss rppd w=1u l=27u b=0 ; 7 kOhm, 0.35 V below the input common mode
+
+* INPUT STAGE
+* The pair has no tail. Its current is set by the output loads: the input common mode equals
+* the output common mode through Rf, which the diode-connected loads XM4 hold at one Vsg.
+XM1P casp inp vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20 ; 13 um2 for sigma(dVos) 1.5 mV
+XM1N casn inn vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
+XMCP o1p vcas casp vdd sg13_lv_pmos w=50u l=0.13u ng=10 ; holds the Miller capacitance of XM1 near 2 Cgd
+XMCN o1n vcas casn vdd sg13_lv_pmos w=50u l=0.13u ng=10
+
+* FIRST-STAGE LOADS AND COMMON-MODE LOOP 1
+XM3P o1p cmi1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; sets o1 near 0.68 V for the output tail
+XM3N o1n cmi1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+XR1P o1p cmo1 vss rppd w=1u l=2.9u b=0 ; 815 Ohm, first-stage gain about 6
+XR1N o1n cmo1 vss rppd w=1u l=2.9u b=0
+
+* OUTPUT STAGE AND COMMON-MODE LOOP 2
+XM2P outp o1p tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+XM2N outn o1n tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+XM4P outp cmi2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; density of XM1 at 1/5 of its current
+XM4N outn cmi2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XR2P outp cmo2 vss rppd w=1u l=38u b=0
+XR2N outn cmo2 vss rppd w=1u l=38u b=0
+
+* MILLER COMPENSATION
+XCCP outp zcp cap_cmim w=10u l=10u
+XCCN outn zcn cap_cmim w=10u l=10u
+XRZP zcp o1p vss rppd w=1u l=5u b=0 ; 1.35 kOhm nulling resistor
+XRZN zcn o1n vss rppd w=1u l=5u b=0
+
+* FEEDBACK
+XRFP fbp outn vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm
+XRFN fbn outp vss rppd w=1u l=15.55u b=0
+XCFP fbp outn cap_cmim w=8.5u l=8.5u ; 110 fF
+XCFN fbn outp cap_cmim w=8.5u l=8.5u
+
+* BALANCING CAPACITOR
+XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
+
+* GAIN CONTROL
+* With gc high the replica drives the input nodes in parallel. The first-stage gain is then cut
+* to 0.4 of its value, which keeps the combined loop stable and divides the gc-on output offset
+* and noise alike. The switched capacitors from each input to its own first-stage output add
+* Miller capacitance, so that the input node keeps its time constant against the tenfold
+* feedback admittance and the output keeps its delay and shape.
+XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XRSP o1p gsp vss rppd w=1u l=0.8u b=0
+XRSN o1n gsn vss rppd w=1u l=0.8u b=0
+XSG gsp gcb gsn vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XCEP inp eqp cap_cmim w=22.5u l=22.5u ; 0.76 pF
+XCEN inn eqn cap_cmim w=22.5u l=22.5u
+XSEP eqp gcb o1p vdd sg13_lv_pmos w=60u l=0.13u ng=12
+XSEN eqn gcb o1n vdd sg13_lv_pmos w=60u l=0.13u ng=12
+.ends

@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading it against the
+specification and working concrete cases through it. Every finding below has its failing
+case, the fix the design now carries, and the run or test that covers it. A run marked
+*later* does not exist yet and stands in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the trim current referred through gm, the LSB moved 1.34 to 1.8 times over
+       the corners: 0.39 mV at ff_cold became 0.56 mV at ss_hot, a residual of 0.38 mV.
+     - High
+     - The DAC current enters the differentiator's rppd return resistors, so the LSB is
+       I R and spreads only with rppd. Offset-binary code, half-LSB shift during ``cal``.
+     - ``trim`` at every corner (range, LSB, DNL, half-LSB error). ``calibration`` under
+       mismatch: *later*.
+   * - R2
+     - With gain control on, the TIA's own loop gain is about 0.11 and has no crossover,
+       so its phase margin had no value.
+     - High
+     - ``loop_tia`` opens the combined loop at the shared input node with gain control
+       on. The feedback returns of both amplifiers are brought out as ports that the top
+       level joins to the input node, so a bench can open them.
+     - ``loop_tia`` and ``loop_replica`` at every corner, both settings.
+   * - R3
+     - The replica's 444 Ohm load cut its gain to 13 against the TIA's 25, a share of
+       0.83, leaving 34 uA in the TIA at 200 uA.
+     - High
+     - Replica output stage sized for its load until the loaded gains agree within 5%
+       to 300 MHz.
+     - ``tia_ac`` share at 10 and 300 MHz at every corner.
+   * - R4
+     - Enabling the replica removed the input pole and moved the 20 uA edge by 45 to
+       95 ps.
+     - High
+     - Gain-control-switched dCf across each TIA feedback resistor, 9 dCf in the
+       replica.
+     - ``tia_ac`` group delay in both settings, ``chain`` walk at every corner.
+   * - R5
+     - The walk budget left out residual offset and hysteresis (0.3 mV at about
+       7 mV/ns is about 40 ps).
+     - Medium
+     - Walk re-split, and the chain repeats the 2 uA pulse at the two trim codes around
+       zero, so both signs of a half-LSB residual are timed.
+     - ``chain`` at every corner; the chain after the start-up search and on mismatch
+       seeds: *later*.
+   * - R6
+     - A ``gc`` edge under mismatch stepped the TIA output by 0.9 A dVos, armed the
+       AC-coupled arming comparator and fired ``stop`` without light.
+     - High
+     - ``rearm`` is a level held while ``gc`` changes and for 300 ns after, ``cal``
+       holds the latches clear, AC coupling of 20 to 45 ns.
+     - ``chain`` changes ``gc`` both ways inside the run, followed by empty windows;
+       the same on mismatch seeds: *later*.
+   * - R7
+     - Small input pairs gave 75 to 105 mV rms of gc-on offset at the TIA output.
+     - High
+     - Input pairs sized by capacitive matching and for sigma(dVos) of 1.5 mV or less.
+     - Mismatch run of the gc-on TIA output offset: *later*.
+   * - R8
+     - The search could decide before the analog had settled.
+     - Medium
+     - ``rst_n`` released once the supply is in range, 128-clock wait.
+     - ``startup`` at every corner; ``chain`` starts from the supply ramp; ``rtl``
+       reset test: *later*.
+   * - R9
+     - Calibration on the whole circuit, a fault rerunning the offset row and a global
+       5 ps step did not fit the CI time.
+     - Medium
+     - ``calibration`` holds only the blocks it needs, fine steps only in pulse windows,
+       faults aimed at short benches.
+     - The CI run's own time.
+
+Lesser findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The transimpedance budget ignored the rppd spread (3.4 to 4.4 kOhm).
+     - Still inside 3.2 to 4.8 kOhm.
+     - ``tia_ac`` at every corner.
+   * - The gc-on noise, 1.2 to 2.5 uA referred to the input, is near its 1.5 uA target.
+     - None; the gc-on jitter is expected to miss its stretch limit.
+     - ``tia_noise`` prints ``noise_gc_on_na``.
+   * - The arming window is only 2.1 to 6.5 mV at the TIA output.
+     - Threshold V(arm_th)/50 through an rppd ratio, offset sigma of 0.4 mV or less.
+     - ``arming`` threshold, ``chain`` 0.5 uA and 2 uA cases.
+   * - Signs at the interfaces were not stated.
+     - Stated in the datasheet, offset measured at the falling trip of ``crossing``.
+     - ``chain`` and ``trim``.
+   * - ``crossing`` sits within 0.1 mV of its trip point late in the search.
+     - Two synchroniser flip-flops, two clocks a decision.
+     - ``rtl`` with asynchronous edges: *later*.
+
+Second review
+-------------
+
+A second reading of the plan found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Near the arming threshold (1.1 uA, 4.2 mV peak) ``arm`` rises after ``crossing``
+       has fallen. A held arm latch then lets idle noise on ``crossing`` set ``stop``
+       nanoseconds late.
+     - High
+     - The arm latch clears about 1 ns after ``arm`` falls unless ``stop`` is set.
+     - ``latch`` late-arm sequence; ``chain`` near-threshold pulse followed by a small
+       disturbance, which must give a stop on time or none.
+   * - S2
+     - A calibration switch across the gain-stage inputs shorts the I R trim voltage, so
+       the LSB shrinks to about 0.02 mV during ``cal`` and the search ends on code 0 or
+       31.
+     - High
+     - During ``cal`` series switches isolate the gates and return resistors from the
+       differentiator capacitors, whose side is shorted. The trim acts alike in
+       calibration and operation.
+     - ``trim`` half-LSB run with ``cal`` high; ``calibration``: *later*.
+   * - S3
+     - The residual offset costs about 40 ps at 2 uA, and a nominal chain sees only one
+       sign of it.
+     - Medium
+     - The chain repeats the 2 uA pulse at codes 15 and 16, the two half-LSB residuals
+       of opposite sign. Mismatch-seed chain runs: *later*.
+     - ``chain`` walk.
+   * - S4
+     - The residual budget came to 0.3125 mV at a 0.50 mV LSB, over the 0.3 mV limit.
+     - Medium
+     - Hysteresis budget 0.02 mV, DNL and half-LSB error 0.02 LSB each, which sum to
+       0.275 mV at a 0.50 mV LSB.
+     - ``trim`` at every corner (DNL, half-LSB error, hysteresis).
+   * - S5
+     - One sample of ``crossing`` per decision, with about 0.1 mV rms of noise, misjudges
+       a code near the trip point in about 16% of start-ups.
+     - Medium
+     - Decide each bit by a majority of 31 samples, and add the remaining noise from
+       ``.noise`` to the residual. Not built yet: the search logic comes later.
+     - ``rtl`` with a randomly toggling ``crossing``: *later*.
