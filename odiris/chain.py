@@ -13,7 +13,7 @@ import numpy as np
 
 from odiris.edges import WaveformError, crossings, intervals, pulses, read_wrdata
 
-VECTORS = ["ipd", "stop", "rearm", "gc", "crossing", "arm", "supply"]
+VECTORS = ["ipd", "stop", "rearm", "gc", "crossing", "arm", "supply", "trim0", "trim1", "trim2", "trim3", "trim4"]
 FILE = "chain.dat"
 
 STOP_ABOVE_UA = 1.8       # one stop expected
@@ -32,6 +32,7 @@ class Window:
     start: float
     end: float
     gc: int
+    code: int
     amplitude_ua: float = 0.0
     pulse_start: float = None
     stops: list = field(default_factory=list)
@@ -56,7 +57,8 @@ def analyse(waves, vdd):
             continue
         middle = (time >= start) & (time <= end)
         gc = int(np.median(waves["gc"][middle]) > half)
-        window = Window(start, end, gc)
+        code = sum(int(np.median(waves[f"trim{bit}"][middle]) > half) << bit for bit in range(5))
+        window = Window(start, end, gc, code)
         inside = [(t0, peak) for t0, peak in found if start <= t0 <= end]
         if inside:
             window.pulse_start, peak = max(inside, key=lambda pulse: pulse[1])
@@ -109,11 +111,26 @@ def missing_cases(windows):
 
 
 def walk_ps(windows):
-    """Latest minus earliest stop delay over the cases that must stop."""
-    delays = [w.delay_ps for w in windows if w.amplitude_ua >= STOP_ABOVE_UA]
-    if not delays or any(d is None for d in delays):
-        return None
-    return max(delays) - min(delays)
+    """Worst, over the trim codes, of the latest minus the earliest stop delay.
+
+    Each code stands for a chip with its own residual offset, so its cases
+    are timed against each other only. Every code must hold every case that
+    must stop, or the walk is not defined.
+    """
+    stop_cases = {(a, gc) for a, gc in REQUIRED if a >= STOP_ABOVE_UA}
+    worst = None
+    for code in sorted({w.code for w in windows}):
+        group = [w for w in windows if w.code == code and w.amplitude_ua >= STOP_ABOVE_UA]
+        if not group:
+            continue
+        ran = {(a, gc) for a, gc in stop_cases
+               for w in group if w.gc == gc and abs(w.amplitude_ua - a) <= 0.05 * a}
+        delays = [w.delay_ps for w in group]
+        if ran != stop_cases or any(d is None for d in delays):
+            return None
+        spread = max(delays) - min(delays)
+        worst = spread if worst is None else max(worst, spread)
+    return worst
 
 
 def report(windows, errors, outside):
@@ -122,7 +139,7 @@ def report(windows, errors, outside):
         what = f"{w.amplitude_ua:.2f} uA" if w.pulse_start is not None else "no pulse"
         delay = f", delay {w.delay_ps / 1e3:.4f} ns" if w.delay_ps is not None else ""
         margin = f", armed {w.margin_ps:.0f} ps ahead" if w.margin_ps is not None else ""
-        lines.append(f"window {w.start * 1e9:.1f} ns: {what}, gc {'on' if w.gc else 'off'}, "
+        lines.append(f"window {w.start * 1e9:.1f} ns: {what}, gc {'on' if w.gc else 'off'}, code {w.code}, "
                      f"{len(w.stops)} stop{'' if len(w.stops) == 1 else 's'}{delay}{margin}: {w.verdict}")
     if outside:
         lines.append(f"{outside} stop edges while rearm was high")
@@ -151,7 +168,7 @@ def main():
     print(f"stop_errors = {errors}")
     walk = walk_ps(windows)
     if walk is None:
-        print("error: walk needs a stop in every case that must stop")
+        print("error: walk needs a stop in every case that must stop, at every trim code that runs one")
     else:
         print(f"walk_ps = {walk:.1f}")
     margins = [w.margin_ps for w in windows if w.amplitude_ua >= STOP_ABOVE_UA]

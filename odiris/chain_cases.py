@@ -36,6 +36,8 @@ class Case:
     disturbance_at_ns: float = 8.0
 
 
+# Codes 16 and 15 leave residuals of +LSB/2 and -LSB/2 at nominal, so every stop case runs
+# at both to time each sign of the residual offset.
 SCHEDULE = [
     Case("2uA", 2.0),
     Case("6.3uA", 6.3),
@@ -44,12 +46,16 @@ SCHEDULE = [
     Case("none"),
     Case("1.1uA_disturbed", 1.1, disturbance_ua=0.4),
     Case("2uA_code15", 2.0, code=15),
+    Case("6.3uA_code15", 6.3, code=15),
+    Case("20uA_code15", 20.0, code=15),
+    Case("20uA_gc_code15", 20.0, gc=1, code=15),
+    Case("63uA_gc_code15", 63.0, gc=1, code=15),
+    Case("200uA_gc_code15", 200.0, gc=1, code=15),
     Case("20uA_gc", 20.0, gc=1),
     Case("63uA_gc", 63.0, gc=1),
     Case("200uA_gc", 200.0, gc=1),
     Case("none_gc", gc=1),
     Case("none_after_gc", gc=0),
-    Case("2uA_after_gc", 2.0, gc=0),
 ]
 
 

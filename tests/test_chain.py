@@ -37,6 +37,27 @@ def test_latest_and_earliest_stop_found_wherever_they_stand():
         assert chain.walk_ps(windows) == pytest.approx(800.0, abs=0.5)
 
 
+def with_code(cases, code, shift):
+    return [(a, gc, None if d is None else d + shift, lead, code) for a, gc, d, lead in cases]
+
+
+def test_walk_is_the_worst_code_not_the_spread_across_codes():
+    # code 15 runs 300 ps later with a 90 ps spread, code 16 with a 60 ps spread
+    wide = [(a, gc, None if d is None else d + (40e-12 if a == 2e-6 else 0.0), lead)
+            for a, gc, d, lead in NOMINAL]
+    for cases in (NOMINAL + with_code(wide, 15, 300e-12), with_code(wide, 15, 300e-12) + NOMINAL):
+        windows, errors, _ = judged(cases)
+        assert errors == 0
+        assert chain.walk_ps(windows) == pytest.approx(90.0, abs=0.5)
+
+
+def test_code_without_every_stop_case_voids_walk():
+    partial = with_code(NOMINAL[:2], 15, 0.0)
+    windows, errors, _ = judged(NOMINAL + partial)
+    assert errors == 0
+    assert chain.walk_ps(windows) is None
+
+
 def test_arming_margin_is_timing_edge_minus_arm():
     windows, _, _ = judged(NOMINAL)
     assert windows[0].margin_ps == pytest.approx(400.0, abs=1.0)

@@ -18,7 +18,7 @@ def step(time, at, rise=50e-12):
 
 
 def chain_waves(cases, window=40e-9, lead=5e-9):
-    """cases: (amplitude_a, gc, stop_delay_s or None, arm_lead_s) per window.
+    """cases: (amplitude_a, gc, stop_delay_s or None, arm_lead_s[, code]) per window.
 
     Each window opens with rearm falling, the pulse comes lead later, and
     the stop rises stop_delay after the pulse start.
@@ -27,9 +27,14 @@ def chain_waves(cases, window=40e-9, lead=5e-9):
     time = np.arange(0, total, STEP)
     waves = {name: np.zeros_like(time) for name in ("ipd", "stop", "gc", "crossing", "arm")}
     rearm = np.full_like(time, VDD)
-    for index, (amplitude, gc, delay, arm_lead) in enumerate(cases):
+    trims = [np.zeros_like(time) for _ in range(5)]
+    for index, case in enumerate(cases):
+        amplitude, gc, delay, arm_lead = case[:4]
+        code = case[4] if len(case) > 4 else 16
         start = index * window + 2e-9
         end = start + window - 4e-9
+        for bit in range(5):
+            trims[bit] += VDD * ((code >> bit) & 1) * (step(time, start - 1e-9) - step(time, end + 1e-9))
         rearm -= VDD * (step(time, start) - step(time, end))
         waves["gc"] += VDD * gc * (step(time, start - 1e-9) - step(time, end + 1e-9))
         pulse_at = start + lead
@@ -41,6 +46,8 @@ def chain_waves(cases, window=40e-9, lead=5e-9):
             waves["crossing"] += VDD * (step(time, pulse_at) - step(time, edge - 30e-12))
             waves["arm"] += VDD * (step(time, edge - 30e-12 - arm_lead) - step(time, end))
     waves["rearm"] = rearm
+    for bit in range(5):
+        waves[f"trim{bit}"] = trims[bit]
     waves["supply"] = np.full_like(time, VDD)
     waves["time"] = time
     return waves
