@@ -1,10 +1,17 @@
-Arming comparator: static threshold, coupling time constant, delay at 8 mV and rejection at 2 mV
+Arming comparator: static threshold, coupling time constant, delay at 8 mV, rejection at 2 mV and input capacitance
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iib vdd ib 50u
 Vth th_source 0 0.2
 Rth th_source arm_th 10k
+
+* INPUT COMMON MODE
+* One Vsg of a PMOS at the density of the TIA input pair below vdd, as at the TIA outputs
+* (0.48 to 0.73 V over the corners). It has its own supply to keep it out of the idle current.
+Vcm_supply cm_supply 0 {vdd}
+Icm cm 0 100u
+XMcm cm cm cm_supply cm_supply sg13_lv_pmos w=10u l=0.13u ng=2
 
 * STIMULUS SETTINGS
 * Altered between the runs below: amplitude, compensation time constant, pulse or step.
@@ -27,32 +34,47 @@ Cpole2 pole2 0 0.256p
 * Step of 0.5 ns rise at 20 ns plus a ramp of amplitude/tau, so the coupled gates see a flat step.
 Bstep stepwave 0 v='min(1,max(0,(time-20n)/0.5n)) + (time<20n ? 0 : (time<20.5n ? (time-20n)*(time-20n)/1n : time-20.25n))/v(tau)'
 
-* DIFFERENTIAL SOURCE, 100 OHM EACH SIDE, COMMON MODE 0.6 V
-Bsp sp 0 v='0.6 + 0.5*v(amp)*(v(pulse_on)*v(pole2)/0.96 + v(step_on)*v(stepwave))'
-Bsn sn 0 v='0.6 - 0.5*v(amp)*(v(pulse_on)*v(pole2)/0.96 + v(step_on)*v(stepwave))'
-Vip sp spi 0
+* DIFFERENTIAL SOURCE, 100 OHM EACH SIDE
+* The AC sources drive the two sides in antiphase for the input capacitance.
+Bsp sp 0 v='v(cm) + 0.5*v(amp)*(v(pulse_on)*v(pole2)/0.96 + v(step_on)*v(stepwave))'
+Bsn sn 0 v='v(cm) - 0.5*v(amp)*(v(pulse_on)*v(pole2)/0.96 + v(step_on)*v(stepwave))'
+Vip sp spi dc 0 ac 0.5
+Vin sn sni dc 0 ac 0.5 180
 Rsp spi inp 100
-Rsn sn inn 100
+Rsn sni inn 100
 
 Xdut inp inn arm_th out ib vdd 0 arming_comparator
 Cout out 0 10f
 
 .control
 set errors = 0
-save v(out) i(vip) i(vdd)
+save v(out) v(xdut.gp) v(xdut.gn) i(vdd) i(vip) v(inp)
+
+* INPUT CAPACITANCE
+* Admittance into inp at 300 MHz with both sides driven in antiphase.
+ac lin 1 300meg 300meg
+let input_cap_ff = imag(i(vip)/v(inp))/(2*pi*300e6)*1e15
+if input_cap_ff > 0
+  echo "input_cap_ff = $&input_cap_ff"
+else
+  echo "error: input capacitance not found"
+  set errors = 1
+end
 
 * COUPLING TIME CONSTANT
-* A step of -10 mV at 20 ns keeps out low, and the input current then decays with the coupling
-* time constant. Events here and below are read from resampled vectors rather than with meas,
-* so that only the figures are printed.
+* A step of -10 mV at 20 ns keeps out low, and the step at the coupled gates then decays with
+* the coupling time constant. Events here and below are read from resampled vectors rather than
+* with meas, so that only the figures are printed.
 alter vamp dc = -10m
 alter vtau dc = 1
 alter vstep dc = 1
 tran 50p 80n
 linearize
-let i1 = i(vip)[600]
-let i2 = i(vip)[1200]
-let tau_s = 30n/ln(i1/i2)
+let gates = v(xdut.gp) - v(xdut.gn)
+let settled = gates[380]
+let step1 = gates[600] - settled
+let step2 = gates[1200] - settled
+let tau_s = 30n/ln(step1/step2)
 set tau_s = "$&tau_s"
 let tau_ns = tau_s*1e9
 if tau_ns > 1

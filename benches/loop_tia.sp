@@ -7,18 +7,7 @@ TIA loops: differential and common-mode phase margins with gain control off and 
 * Differential loops are opened at both feedback ends together with antiphase injection.
 
 * OUTPUT LOAD
-* The real shaper with cal low, its outputs loaded like the timing comparator inputs, and 20 fF
-* of wiring on each TIA output. Cinp and Cinn are stand-ins for the arming comparator inputs
-* until that cell is reworked.
-.subckt output_load outp outn vref ib vdd
-Xshaper outp outn vref vref trimp trimn 0 shp shn ib vdd 0 shaper
-Cshp shp 0 50f
-Cshn shn 0 50f
-Cinp outp 0 150f
-Cinn outn 0 150f
-XCwp outp 0 cparasitic c=20f
-XCwn outn 0 cparasitic c=20f
-.ends
+.include $ROOT/benches/tia_load.sp
 
 * FRONT END WITH EVERY LOOP BROUGHT OUT
 * Bias, TIA and replica as the top level wires them, with the photodiode model at pd and the
@@ -31,7 +20,7 @@ Cpd pd 0 0.35p
 Rgc gc_source gc 1k
 Xtia pd pdb tfbp tfbn outp outn tcmo1 tcmi1 tcmo2 tcmi2 gc ib_tia vdd 0 tia
 Xreplica pd pdb rfbp rfbn rcmo1 rcmi1 rcmo2 rcmi2 gc ib_rep vdd 0 replica
-Xload outp outn vref ib_shp vdd output_load
+Xload outp outn vref ib_shp ib_arm vdd output_load
 .ends
 
 Vdd vdd 0 {vdd}

@@ -1,18 +1,7 @@
 TIA and replica: output noise to 1 GHz referred to the photodiode current, both gain settings
 
 * OUTPUT LOAD
-* The real shaper with cal low, its outputs loaded like the timing comparator inputs, and 20 fF
-* of wiring on each TIA output. Cinp and Cinn are stand-ins for the arming comparator inputs
-* until that cell is reworked.
-.subckt output_load outp outn vref ib vdd
-Xshaper outp outn vref vref trimp trimn 0 shp shn ib vdd 0 shaper
-Cshp shp 0 50f
-Cshn shn 0 50f
-Cinp outp 0 150f
-Cinn outn 0 150f
-XCwp outp 0 cparasitic c=20f
-XCwn outn 0 cparasitic c=20f
-.ends
+.include $ROOT/benches/tia_load.sp
 
 * FRONT END
 * Bias, TIA and replica as the top level wires them, with the photodiode model at pd, and the
@@ -24,7 +13,7 @@ Cpd pd 0 0.35p
 Rgc gc_source gc 1k
 Xtia pd pdb pd pdb outp outn cmt1 cmt1 cmt2 cmt2 gc ib_tia vdd 0 tia
 Xreplica pd pdb pd pdb cmr1 cmr1 cmr2 cmr2 gc ib_rep vdd 0 replica
-Xload outp outn vref ib_shp vdd output_load
+Xload outp outn vref ib_shp ib_arm vdd output_load
 .ends
 
 Vdd vdd 0 {vdd}

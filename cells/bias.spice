@@ -20,8 +20,10 @@ XMN2 vcm iref vss vss sg13_lv_nmos w=0.8u l=1u ng=1 ; 10 uA
 XMP6 vcm vcm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SHAPER REFERENCE
-* 0.583 of the supply (0.70 V at 1.2 V). Change the ratio in the lengths of XRV1 and XRV2.
-XRV1 vdd vref vss rppd w=0.5u l=27u b=0 ; 14 kOhm
-XRV2 vref vss vss rppd w=0.5u l=38u b=0 ; 19.8 kOhm
+* Two thirds of the supply (0.80 V at 1.2 V), the level at which the shaper's gain stage keeps
+* 50 mV of headroom at ss_cold. The 7 uA that the trim DAC returns through the shaper lifts it
+* by about 14 mV over the 2 kOhm source resistance, so the divider is set a little below 2/3.
+XRV1 vdd vref vss rppd w=2u l=23.6u b=0 ; 3.1 kOhm
+XRV2 vref vss vss rppd w=2u l=45.1u b=0 ; 5.9 kOhm
 XCV vref vss cap_cmim w=30u l=30u ; 1.35 pF against the trim currents
 .ends

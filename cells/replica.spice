@@ -48,8 +48,8 @@ XSFN outp gc swp vss sg13_lv_nmos w=40u l=0.13u ng=8
 XSFM outp gcb swp vdd sg13_lv_pmos w=80u l=0.13u ng=16
 XRFP fbp swn vss rppd w=2u l=2.52u b=0 ; 360 Ohm
 XRFN fbn swp vss rppd w=2u l=2.52u b=0
-XCFP fbp swn cap_cmim w=25.5u l=25.5u ; 0.98 pF
-XCFN fbn swp cap_cmim w=25.5u l=25.5u
+XCFP fbp swn cap_cmim w=18.9u l=18.9u ; 0.54 pF, nine times the TIA's gc-on Cf
+XCFN fbn swp cap_cmim w=18.9u l=18.9u
 
 * DISABLED LOAD
 * With gc low a differential load of about 2 x 444 Ohm replaces the feedback, so the open-loop
@@ -62,11 +62,11 @@ XRSH shunt outn vss rppd w=1u l=3u b=0
 * Gain cut and input equaliser switched with the TIA's.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XRSP o1p gsp vss rppd w=1u l=0.8u b=0
-XRSN o1n gsn vss rppd w=1u l=0.8u b=0
+XRSP o1p gsp vss rppd w=1u l=1.2u b=0
+XRSN o1n gsn vss rppd w=1u l=1.2u b=0
 XSG gsp gcb gsn vdd sg13_lv_pmos w=20u l=0.13u ng=4
-XCEP inp eqp cap_cmim w=22.5u l=22.5u
-XCEN inn eqn cap_cmim w=22.5u l=22.5u
+XCEP inp eqp cap_cmim w=29.7u l=29.7u
+XCEN inn eqn cap_cmim w=29.7u l=29.7u
 XSEP eqp gcb o1p vdd sg13_lv_pmos w=60u l=0.13u ng=12
 XSEN eqn gcb o1n vdd sg13_lv_pmos w=60u l=0.13u ng=12
 .ends

@@ -19,11 +19,13 @@ XHIN armx late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ARM LATCH
 * NOR latch: armed = nor(armed_reset, armedb), armedb = nor(arm, armed). The reset wins over arm.
-* armed_reset = clear or (armx low and stop low)
-XRA1 drop_mid armx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XRA2 drop q drop_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* armed_reset = clear or (arm, armx and stop all low)
+XRA0 drop_top arm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series
+XRA1 drop_mid armx drop_top vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XRA2 drop q drop_mid vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XRA3 drop armx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRA4 drop q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRA5 drop arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; releases the reset as arm rises
 XRB1 ar_mid drop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XRB2 armed_resetb clear ar_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XRB3 armed_resetb drop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -40,17 +42,38 @@ XAB3 armedb arm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XAB4 armedb armed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * DATA
-* d = armed or q, so a set stop stays set on later edges of crossing
-XD1 d_mid armed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XD2 db q d_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* d = arm or armed or q, so a set stop stays set on later edges of crossing. arm enters
+* directly because the latch path takes about 400 ps, and an arm that rises shortly before
+* crossing falls must still give the stop.
+XD0 d_top arm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series
+XD1 d_mid armed d_top vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XD2 db q d_mid vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XD3 db armed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XD4 db q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD5 db arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fast path from arm
 XDIP d db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XDIN d db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* CLOCK DELAY
+* The flip-flop samples arm on crossing delayed by about 1 ns. The arming comparator needs up
+* to 1.5 ns past its threshold, so at the smallest pulses arm rises close to the zero crossing.
+* The delay is the same for every amplitude and adds nothing to the walk.
+XL1P late1 crossing vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 ; slow stage
+XL1N late1 crossing vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1
+XL1C late1 vss cap_cmim w=3u l=3u ; 14 fF
+XL2P late2 late1 vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1
+XL2N late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1
+XL2C late2 vss cap_cmim w=3u l=3u
+XL3P late3 late2 vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1
+XL3N late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1
+XL3C late3 vss cap_cmim w=3u l=3u
+XL4P sample late3 vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1
+XL4N sample late3 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1
+XL4C sample vss cap_cmim w=3u l=3u
+
 * CLOCK
-XKIP cb crossing vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XKIN cb crossing vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XKIP cb sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XKIN cb sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XKBP ck cb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XKBN ck cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 

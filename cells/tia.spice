@@ -3,7 +3,7 @@
 * BIAS
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 XMB1 vcas ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-XMB2 tail ib vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ; 8 x ib for the output pair
+XMB2 tail ib vss vss sg13_lv_nmos w=96u l=0.5u ng=24 ; 24 x ib, output pole with the shaper and arming loads
 XMB3 cref cref vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; input pair density, so vcas tracks the input common mode
 XRB cref vcas vss rppd w=1u l=27u b=0 ; 7 kOhm, 0.35 V below the input common mode
 
@@ -22,12 +22,12 @@ XR1P o1p cmo1 vss rppd w=1u l=2.9u b=0 ; 815 Ohm, first-stage gain about 6
 XR1N o1n cmo1 vss rppd w=1u l=2.9u b=0
 
 * OUTPUT STAGE AND COMMON-MODE LOOP 2
-XM2P outp o1p tail vss sg13_lv_nmos w=40u l=0.13u ng=8
-XM2N outn o1n tail vss sg13_lv_nmos w=40u l=0.13u ng=8
-XM4P outp cmi2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; density of XM1 at 1/5 of its current
-XM4N outn cmi2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XR2P outp cmo2 vss rppd w=1u l=38u b=0
-XR2N outn cmo2 vss rppd w=1u l=38u b=0
+XM2P outp o1p tail vss sg13_lv_nmos w=120u l=0.13u ng=24 ; scaled with the tail, keeps o1 near 0.68 V
+XM2N outn o1n tail vss sg13_lv_nmos w=120u l=0.13u ng=24
+XM4P outp cmi2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; scaled with the tail, keeps the output common mode
+XM4N outn cmi2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
+XR2P outp cmo2 vss rppd w=1u l=3u b=0 ; 800 Ohm sets the stage gain to the replica's
+XR2N outn cmo2 vss rppd w=1u l=3u b=0
 
 * MILLER COMPENSATION
 XCCP outp zcp cap_cmim w=10u l=10u
@@ -38,25 +38,34 @@ XRZN zcn o1n vss rppd w=1u l=5u b=0
 * FEEDBACK
 XRFP fbp outn vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm
 XRFN fbn outp vss rppd w=1u l=15.55u b=0
-XCFP fbp outn cap_cmim w=8.5u l=8.5u ; 110 fF
-XCFN fbn outp cap_cmim w=8.5u l=8.5u
+XCFP fbp outn cap_cmim w=6.3u l=6.3u ; 60 fF, one ninth of the replica's
+XCFN fbn outp cap_cmim w=6.3u l=6.3u
+
+* Another 24 fF is switched in with gc low only. Without it the gc-off delay moves with the
+* process and resistor corners by about 75 ps against the equalised gc-on delay, and with it by 50.
+XCDP fbp dcp cap_cmim w=4u l=4u ; 24 fF
+XCDN fbn dcn cap_cmim w=4u l=4u
+XSDP dcp gcb outn vss sg13_lv_nmos w=8u l=0.13u ng=2 ; transmission gate, the output sits near mid-supply
+XSDQ dcp gc outn vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XSDN dcn gcb outp vss sg13_lv_nmos w=8u l=0.13u ng=2
+XSDM dcn gc outp vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * BALANCING CAPACITOR
 XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
 
 * GAIN CONTROL
 * With gc high the replica drives the input nodes in parallel. The first-stage gain is then cut
-* to 0.4 of its value, which keeps the combined loop stable and divides the gc-on output offset
+* by more than half, which keeps the combined loop stable and divides the gc-on output offset
 * and noise alike. The switched capacitors from each input to its own first-stage output add
 * Miller capacitance, so that the input node keeps its time constant against the tenfold
 * feedback admittance and the output keeps its delay and shape.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XRSP o1p gsp vss rppd w=1u l=0.8u b=0
-XRSN o1n gsn vss rppd w=1u l=0.8u b=0
+XRSP o1p gsp vss rppd w=1u l=1.2u b=0 ; gc-on gain cut, also trims the gc-on delay spread
+XRSN o1n gsn vss rppd w=1u l=1.2u b=0
 XSG gsp gcb gsn vdd sg13_lv_pmos w=20u l=0.13u ng=4
-XCEP inp eqp cap_cmim w=22.5u l=22.5u ; 0.76 pF
-XCEN inn eqn cap_cmim w=22.5u l=22.5u
+XCEP inp eqp cap_cmim w=29.7u l=29.7u ; 1.32 pF, sets the gc-on group delay to the gc-off one
+XCEN inn eqn cap_cmim w=29.7u l=29.7u
 XSEP eqp gcb o1p vdd sg13_lv_pmos w=60u l=0.13u ng=12
 XSEN eqn gcb o1n vdd sg13_lv_pmos w=60u l=0.13u ng=12
 .ends

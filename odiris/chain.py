@@ -13,7 +13,8 @@ import numpy as np
 
 from odiris.edges import WaveformError, crossings, intervals, pulses, read_wrdata
 
-VECTORS = ["ipd", "stop", "rearm", "gc", "crossing", "arm", "supply", "trim0", "trim1", "trim2", "trim3", "trim4"]
+# sample is crossing as the stop latch's flip-flop sees it, after its clock delay
+VECTORS = ["ipd", "stop", "rearm", "gc", "sample", "arm", "supply", "trim0", "trim1", "trim2", "trim3", "trim4"]
 FILE = "chain.dat"
 
 STOP_ABOVE_UA = 1.8       # one stop expected
@@ -47,7 +48,7 @@ def analyse(waves, vdd):
     half = vdd / 2
     stops = crossings(time, waves["stop"], half, "rise")
     arm_rises = crossings(time, waves["arm"], half, "rise")
-    timing_edges = crossings(time, waves["crossing"], half, "fall")
+    timing_edges = crossings(time, waves["sample"], half, "fall")
     found = pulses(time, waves["ipd"], PULSE_FLOOR_UA * 1e-6)
 
     windows = []

@@ -13,7 +13,7 @@ RAMP_NS = 1000.0          # supply and reference ramp
 CAL_END_NS = 1800.0       # latches held clear, later the start-up search
 FIRST_WINDOW_NS = 2000.0
 WINDOW_NS = 60.0          # rearm low
-GAP_NS = 10.0             # rearm high between windows
+GAP_NS = 90.0             # rearm high between windows, for the AC coupling to settle
 PULSE_AT_NS = 10.0        # pulse start after rearm falls
 GC_HOLD_NS = 300.0        # rearm held after a gc edge
 EDGE_NS = 0.1             # control edges
@@ -21,7 +21,7 @@ RISE_NS = 0.5             # photodiode pulse edges
 FLAT_NS = 1.0             # 1.5 ns FWHM with 0.5 ns edges
 DEFAULT_CODE = 16
 FINE_BEFORE_NS = 0.2     # fine steps around each pulse
-FINE_AFTER_NS = 5.5
+FINE_AFTER_NS = 4.5
 FINE_PS = 20.0           # breakpoint spacing in the pulse windows
 MAX_PS = 2000.0          # largest step elsewhere
 

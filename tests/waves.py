@@ -25,7 +25,7 @@ def chain_waves(cases, window=40e-9, lead=5e-9):
     """
     total = (len(cases) + 1) * window
     time = np.arange(0, total, STEP)
-    waves = {name: np.zeros_like(time) for name in ("ipd", "stop", "gc", "crossing", "arm")}
+    waves = {name: np.zeros_like(time) for name in ("ipd", "stop", "gc", "sample", "arm")}
     rearm = np.full_like(time, VDD)
     trims = [np.zeros_like(time) for _ in range(5)]
     for index, case in enumerate(cases):
@@ -43,7 +43,7 @@ def chain_waves(cases, window=40e-9, lead=5e-9):
         if delay is not None:
             edge = pulse_at + delay
             waves["stop"] += VDD * (step(time, edge) - step(time, end))
-            waves["crossing"] += VDD * (step(time, pulse_at) - step(time, edge - 30e-12))
+            waves["sample"] += VDD * (step(time, pulse_at) - step(time, edge - 30e-12))
             waves["arm"] += VDD * (step(time, edge - 30e-12 - arm_lead) - step(time, end))
     waves["rearm"] = rearm
     for bit in range(5):

@@ -1,3 +1,88 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix now in the design.
+Each entry is a failure met while designing the first cut, with its cause and the fix now in
+the design. All were seen in ngspice on the schematic.
+
+## TIA and replica
+
+- **Noise of 165 nA at 350 MHz.** The loop rolled off at first order through Rf Cf, so the
+  input-capacitance noise kept growing up to 1 GHz. Fixed with Miller compensation, which gives a
+  second-order response.
+- **Phase margin of 55 deg and below with the Miller capacitor alone.** Right-half-plane zero and a
+  weak output pole. A 1.35 kOhm nulling resistor gives 70 deg.
+- **Combined gc-on loop at 39 deg.** The feedback factor is about four times higher with the
+  replica on. With gc high a switched resistor now cuts the first-stage gain in both amplifiers.
+- **The plan's dCf across Rf could not equalise the delay.** With gc on the CR zero crossing came
+  150 to 300 ps early, and the error moved with the CR constant, because the low-noise amplifier
+  makes the gc-off response second order through Cin Rf and dCf restores only the first-order
+  delay. Switched capacitors from each input to its own first-stage output, in both amplifiers,
+  restore the input time constant instead.
+- **Switched capacitor from inp to inn.** Worked only with an ideal switch. A MOS switch small
+  enough to add little input capacitance has 100 to 200 Ohm, whose pole spoils the equalisation.
+  Dropped.
+- **Equaliser in the replica alone.** It cut the replica's own high-frequency gain. The
+  capacitors go in both amplifiers alike.
+- **Replica share of 0.87.** The 20/40 um feedback transmission gate had 210 Ohm at tt and 870
+  Ohm at ss_cold, because its node sits at 0.48 to 0.72 V, near both thresholds. Now a 40/80 um
+  gate (55 to 170 Ohm) in series with 360 Ohm of rppd.
+- **Share not flat with frequency.** The replica's loaded gain was low at DC (output resistance of
+  its short devices) and high at 300 MHz. Fixed with 0.6 pF on each replica output, 10 kOhm sense
+  resistors and more tail current.
+- **Operating point with no current.** A resistor in parallel with the first-stage load could
+  hold the first-stage output at 0 V with both pairs off. Diode-connected load only.
+- **Cross-coupled Cgd neutralisation raised the noise from 136 to 148 nA.** Dropped.
+- **A dCf switch of 2 um devices had several kOhm.** Moot once dCf was dropped.
+- **The TIA outputs could not drive the real loads.** Sized against 60 fF stand-ins, the TIA lost
+  its gc-on bandwidth (132 MHz) and its delay equalisation (-153 ps) once the shaper and the
+  arming comparator hung on its outputs. The output stage now runs at three times the current,
+  with its gain resistor cut to match the replica's loaded gain.
+- **Share of 0.85 after the output stage was strengthened.** The TIA's loaded gain rose above the
+  replica's. Fixed by lowering the output-stage load resistor.
+- **gc-on minus gc-off delay of -184 ps after the gain was lowered.** Fixed by enlarging the
+  equaliser.
+- **Noise of 148 nA at ff_cold with Cf at 63 fF.** Cf set back to 84 fF in total.
+- **A gc-switched extra Cf, as planned, widened the delay spread over the corners to 106 to
+  159 ps.** Inverted: 24 fF of the 84 fF is switched in only while gc is low.
+- **Equaliser switches of 120 um made the delay swing by 80 ps at ss_hot.** Kept at 60 um.
+
+## Shaper and timing comparator
+
+- **Shaper gain of -82 dB in AC.** The calibration series switches had their gates swapped and
+  were open in operation.
+- **Gain-stage tail in triode at ss_cold with the reference at 0.70 V.** The reference is now
+  0.80 V (two thirds of the supply), with an 8 um converter pair in the comparator.
+- **An 8 um transmission gate of about 600 Ohm as calibration switch.** Body effect on the PMOS at
+  0.85 V and an NMOS that never turns on left 0.47 of the slope. PMOS alone, 24 um.
+- **DAC unit current 14% high and +-8% over the corners.** The 1:10 mirror saw another Vds than the
+  `ib` diode. A cascode with a replica bias holds it to about +-2%.
+- **MSB DNL of -0.013 LSB.** Equal steering switches gave a 40 mV drop on the 16-unit bit. Switch
+  width now follows bit weight, and DNL is below 1e-4 LSB.
+- **First comparator with 190 ps of overdrive walk.** Its mirror output cut off when driven hard.
+  Replaced by six resistor-loaded stages, a weak cross-coupled stage and a mirror converter.
+- **Hysteresis and a delay that moved 40 ps with overdrive.** Strong cross-coupled feedback. The
+  cross-coupled pair now runs at an eighth of the stage current, with no hysteresis.
+
+## Arming comparator and stop latch
+
+- **The first arming comparator never armed on 8 mV.** Gates referenced to vss, an uncascoded
+  300 um pair with a large Miller capacitance and stage poles of 0.7 to 2 ns. Gates raised to a
+  level node with a ratio-only threshold network and the first stage cascoded.
+- **A 2 mV pulse armed and the threshold read 1.1 mV.** The output inverter's trip point was not
+  matched to its driving stage. A pull-down copied from the mirror diode with a current-source
+  pull-up fixed it.
+- **About 0.6 mV of offset from small output devices.** Too little gain ahead of them. Two fast
+  resistor-loaded stages bring it to about 100.
+- **The AC-coupling time constant was 42 to 44 ns at the ss corners.** Recentred to 32 ns at tt.
+- **The arming comparator loaded each TIA output with about 1 pF.** Its big input pair sat behind
+  3.5 pF coupling capacitors. ARMING_FIX_HERE
+- **Arm latch stuck in reset.** The reset gate took the wrong polarity of the clear signal. The
+  latch testbench caught it.
+- **Late-arm hold-off of 3 ns at tt and 4.6 ns at ss_hot.** Its pull-up was too weak, so the
+  crossing toggle in the late-arm step gave a stop at ss_hot. A 0.5/0.5 um pull-up gives 0.7 to
+  1.6 ns.
+
+## Chain
+
+- **The 20 uA case with gain control on never armed.** With the heavy arming input and the weak
+  TIA output stage, the gc-on TIA output reached 3.8 mV instead of about 7 mV. Fixed by the two
+  changes above.
