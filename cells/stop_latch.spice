@@ -8,11 +8,19 @@ XCLN2 clearb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCIP clear clearb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XCIN clear clearb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* ARM INPUT
+* Near the threshold at ss_hot the arming comparator gives runt pulses of about 0.75 V. Two
+* inverters, the first with a low trip point, restore them to full swing.
+XAIP armb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XAIN armb arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; strong NMOS, trip near 0.45 V
+XACP armc armb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XACN armc armb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
 * ARM HOLD-OFF
 * armx follows arm up at once and falls about 1 ns after arm falls (0.7 to 1.6 ns over the
 * corners). The slow edge is a weak pull-up charging 38 fF.
-XHP late arm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-XHN late arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XHP late armc vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+XHN late armc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XHC late vss cap_cmim w=5u l=5u
 XHIP armx late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XHIN armx late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -20,12 +28,12 @@ XHIN armx late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ARM LATCH
 * NOR latch: armed = nor(armed_reset, armedb), armedb = nor(arm, armed). The reset wins over arm.
 * armed_reset = clear or (arm, armx and stop all low)
-XRA0 drop_top arm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series
+XRA0 drop_top armc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series
 XRA1 drop_mid armx drop_top vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XRA2 drop q drop_mid vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XRA3 drop armx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRA4 drop q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRA5 drop arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; releases the reset as arm rises
+XRA5 drop armc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; releases the reset as arm rises
 XRB1 ar_mid drop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XRB2 armed_resetb clear ar_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XRB3 armed_resetb drop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -36,21 +44,21 @@ XAL1 al_mid armed_reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XAL2 armed armedb al_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XAL3 armed armed_reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XAL4 armed armedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XAB1 ab_mid arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XAB1 ab_mid armc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XAB2 armedb armed ab_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XAB3 armedb arm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XAB3 armedb armc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XAB4 armedb armed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * DATA
 * d = arm or armed or q, so a set stop stays set on later edges of crossing. arm enters
 * directly because the latch path takes about 400 ps, and an arm that rises shortly before
 * crossing falls must still give the stop.
-XD0 d_top arm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series
+XD0 d_top armc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series
 XD1 d_mid armed d_top vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XD2 db q d_mid vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XD3 db armed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XD4 db q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD5 db arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fast path from arm
+XD5 db armc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fast path from arm
 XDIP d db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XDIN d db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 

@@ -45,8 +45,10 @@ Serious findings
      - Enabling the replica removed the input pole and moved the 20 uA edge by 45 to
        95 ps.
      - High
-     - Gain-control-switched dCf across each TIA feedback resistor, 9 dCf in the
-       replica.
+     - Planned as a gc-switched dCf across each feedback resistor. On transistors dCf
+       restored only the first-order delay of a second-order response, so both amplifiers
+       now switch in capacitors from each input to its own first-stage output with ``gc``
+       high, and 24 fF of the TIA's Cf is switched in with ``gc`` low.
      - ``tia_ac`` group delay in both settings, ``chain`` walk at every corner.
    * - R5
      - The walk budget left out residual offset and hysteresis (0.3 mV at about
@@ -105,6 +107,13 @@ Lesser findings
    * - Signs at the interfaces were not stated.
      - Stated in the datasheet, offset measured at the falling trip of ``crossing``.
      - ``chain`` and ``trim``.
+   * - The arming comparator needs up to 1.5 ns past its threshold within its 0.5 mA, so at
+       6.7 mV of TIA output ``arm`` rose after ``crossing`` fell (found in the chain).
+     - The stop latch samples ``arm`` on ``crossing`` delayed by about 1 ns, common to every
+       amplitude. The arming offset came to 0.69 mV sigma against its 0.4 mV budget, and at
+       3 sigma the threshold reaches 1.9 mV, just below the 2.1 mV of a 0.5 uA pulse at
+       ss_hot. This stays open.
+     - ``chain`` (``arm_margin_ps``), ``latch``, ``arming``.
    * - ``crossing`` sits within 0.1 mV of its trip point late in the search.
      - Two synchroniser flip-flops, two clocks a decision.
      - ``rtl`` with asynchronous edges: *later*.

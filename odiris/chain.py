@@ -167,18 +167,19 @@ def main():
         print("error: cases that did not run: " + "; ".join(missing))
         return 1
     print(f"stop_errors = {errors}")
+
+    # a walk or margin that cannot be formed is left unprinted, so its row fails
     walk = walk_ps(windows)
     if walk is None:
-        print("error: walk needs a stop in every case that must stop, at every trim code that runs one")
+        print("walk_ps not formed: a case that must stop has no stop at some trim code")
     else:
         print(f"walk_ps = {walk:.1f}")
     margins = [w.margin_ps for w in windows if w.amplitude_ua >= STOP_ABOVE_UA]
     if margins and all(m is not None for m in margins):
         print(f"arm_margin_ps = {min(margins):.1f}")
     else:
-        print("error: no arming margin where a stop was expected")
-    return 0 if walk is not None else 1
-
+        print("arm_margin_ps not formed: a case that must stop has no arm or timing edge")
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -101,6 +101,19 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert "walk_ps = 60.0" in out
 
 
+def test_main_prints_errors_but_no_walk_when_a_stop_is_missed(tmp_path, monkeypatch, capsys):
+    cases = list(NOMINAL)
+    cases[7] = (200e-6, 1, None, 0)
+    write_wrdata(tmp_path / chain.FILE, chain_waves(cases), chain.VECTORS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert chain.main() == 0
+    out = capsys.readouterr().out
+    assert "stop_errors = 1" in out
+    assert "walk_ps =" not in out
+    assert "arm_margin_ps =" not in out
+
+
 def test_main_fails_without_waveforms(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")

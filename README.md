@@ -32,4 +32,92 @@ the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off
 its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and
 every part that is not built, each with its reason.
 
-RESULTS_HERE
+## Results
+
+Figures from `signoff run signoff/odiris.toml`, on the schematic with estimated wire loads
+(no layout is drawn yet). Each names the bench that printed it. The limits are the
+specification's.
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| `pd` | in | photodiode current; current into the pin makes `outp - outn` of the TIA positive |
+| `vdd`, `vss` | supply | 1.14 to 1.26 V |
+| `iref` | in | 50 uA reference current from the system |
+| `gc` | in | gain control; high enables the replica, which takes nine tenths of the input current |
+| `arm_th` | in | arming threshold, V(arm_th)/50 at the TIA output (0.2 V gives 4 mV) |
+| `rearm` | in | level; high holds the arm latch and `stop` clear |
+| `cal` | in | level; high puts the shaper and timing comparator into calibration and holds the latches clear |
+| `trim0` to `trim4` | in | offset-binary trim code of the timing comparator, `trim4` is the MSB; a higher code raises the trip point |
+| `crossing` | out | timing comparator output, falls at the zero crossing |
+| `stop` | out | rises once for each armed zero crossing; drives 1 pF |
+
+The system must hold `rearm` high while `gc` changes and for 300 ns after, and it must
+release the search logic's reset only once the supply is in range. While `cal` is high, one
+extra trim unit lowers the trip point by half an LSB, so a search that ends on the largest
+code whose calibration trip lies below zero leaves the operating trip within half an LSB.
+
+## How it works
+
+- `tia`: pseudo-differential cascoded PMOS first stage, NMOS output stage, Miller compensation
+  with a nulling resistor, 4.07 kOhm rppd feedback with 60 fF fixed and 24 fF switched in
+  while `gc` is low, and two common-mode loops.
+- `replica`: the same first stage, 444 Ohm feedback through a switch on its output side, an
+  output stage sized for that load. With `gc` high, both amplifiers cut their first-stage gain
+  and switch in capacitors from each input to its own first-stage output, which keep the
+  combined loop stable and the pulse delay equal in both settings.
+- `shaper`: 0.45 pF cap_cmim and 0.99 kOhm rppd (about 0.45 ns) into a resistively loaded NMOS
+  gain stage. During `cal` series switches part the gain stage from the capacitors, so the
+  I R trim acts alike in calibration and operation.
+- `timing_comparator`: six resistor-loaded stages, a weak cross-coupled stage with no
+  hysteresis, a mirror converter and a CMOS output. The 31-unit current DAC steers each bit into
+  one of the shaper's return resistors, so the LSB (0.45 mV) spreads only with rppd.
+- `arming_comparator`: a small PMOS preamp on each TIA output (22 fF of load), AC coupling of
+  32 ns, a threshold from an rppd ratio, a cascoded pair and a trip stage copied from its mirror.
+- `stop_latch`: arm latch cleared about 1 ns after `arm` falls unless `stop` is set, and a
+  flip-flop clocked by `crossing` delayed by about 1 ns, which gives the arming comparator time
+  at the smallest pulses. The delay is common to every amplitude.
+- `bias`: one 50 uA PMOS output for each block, and the shaper reference at two thirds of the
+  supply.
+
+The loop benches open every feedback loop on a wire. The TIA and replica bring the input
+ends of their feedback networks (`fbp`, `fbn`) and each common-mode loop (`cmo`, `cmi`) out
+as port pairs, which `cells/odiris.spice` joins.
+
+## Benches
+
+| bench | what it runs |
+|---|---|
+| `tia_ac` | AC of the front end with the shaper and arming comparator as load, both gain settings: transimpedance, bandwidth, replica share at 10 and 300 MHz, group delay |
+| `tia_noise` | .noise to 1 GHz, gain control off and on |
+| `loop_tia`, `loop_replica` | Tian's double injection on every differential and common-mode loop, both settings |
+| `trim` | trip point of shaper and timing comparator at all 32 codes, and with `cal` high |
+| `timing`, `arming`, `latch` | the timing path, the arming comparator and the stop latch alone |
+| `startup` | whole circuit from a 1 us supply ramp |
+| `power` | whole circuit idle with gain control on |
+| `chain` | whole circuit from the supply ramp through every pulse case (below) |
+
+The chain runs 2, 6.3 and 20 uA with gain control off and 20, 63 and 200 uA with it on, each at
+trim codes 16 and 15, whose residual offsets are half an LSB of opposite sign. It adds 0.5 uA,
+no pulse in both settings, and a 1.1 uA pulse near the arming threshold followed by a 0.4 uA
+disturbance, which must give a stop on time or none. `gc` changes inside the run with `rearm`
+held for 300 ns after. `python3 -m odiris.chain` times the stop edges from the waveforms: the
+delay of each stop from its own pulse's start (extrapolated from the 10 and 90% points of the
+pulse edge), `stop_errors` (missed, doubled or unwanted stops), `walk_ps` (the worse of the two
+codes' latest minus earliest stop) and `arm_margin_ps` (arm ahead of the edge that the latch
+samples). Time steps are 20 ps inside the pulse windows and up to 2 ns elsewhere;
+`make step-check` reruns the chain with both halved.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one subcircuit a file; `odiris.spice` wires them |
+| `benches/` | ngspice decks; `chain_stimulus.sp` is generated by `python3 -m odiris.chain_cases` |
+| `odiris/` | edge timing and the chain, start-up and step checks |
+| `tests/` | pytest; `cases/` holds the inputs written for the tests, `faults/` the planted faults |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `doc/` | `design_review.rst` and `failures.md` |

@@ -74,7 +74,21 @@ the design. All were seen in ngspice on the schematic.
   resistor-loaded stages bring it to about 100.
 - **The AC-coupling time constant was 42 to 44 ns at the ss corners.** Recentred to 32 ns at tt.
 - **The arming comparator loaded each TIA output with about 1 pF.** Its big input pair sat behind
-  3.5 pF coupling capacitors. ARMING_FIX_HERE
+  3.5 pF coupling capacitors. A small PMOS preamp on each TIA output now drives 0.29 pF
+  coupling capacitors and a 12 um2 pair, about 22 fF of load.
+- **Threshold 1.8 mV after the preamp rework.** The output inverter was driven straight from the
+  single-ended node and tripped off the balance point. The trip stage copied from the mirror
+  diode is back.
+- **The operating point came up armed.** Positive feedback from the output stage to its input
+  made the comparator bistable. Dropped.
+- **No stop at 2 uA in the chain although `arm` rose 350 ps before `crossing` fell.** The arm
+  latch released its reset only once the delayed `armx` had risen, and the path from `arm` to the
+  flip-flop's data took about 470 ps. `arm` now enters the data gate directly and releases the
+  late-arm reset itself.
+- **No stop at 20 uA with gain control on.** The arming comparator needs up to 1.5 ns past its
+  threshold, and at 6.7 mV of TIA output it rose 60 ps after `crossing` fell. Its speed is set by
+  its 0.5 mA and its offset budget. The flip-flop now samples on `crossing` delayed by about
+  1 ns, the same for every amplitude.
 - **Arm latch stuck in reset.** The reset gate took the wrong polarity of the clear signal. The
   latch testbench caught it.
 - **Late-arm hold-off of 3 ns at tt and 4.6 ns at ss_hot.** Its pull-up was too weak, so the
@@ -84,5 +98,11 @@ the design. All were seen in ngspice on the schematic.
 ## Chain
 
 - **The 20 uA case with gain control on never armed.** With the heavy arming input and the weak
-  TIA output stage, the gc-on TIA output reached 3.8 mV instead of about 7 mV. Fixed by the two
-  changes above.
+  TIA output stage, the gc-on TIA output reached 3.8 mV instead of about 7 mV. Fixed by the
+  stronger TIA output stage and the light arming input above.
+- **An arm 250 ps late after the 200 uA pulse.** The windows followed each other every 70 ns, and
+  the AC coupling (32 ns) had not recovered from the 80 mV pulse, which raised the effective
+  threshold by about 0.5 mV. The windows are now 150 ns apart, as the pulse repetition of a level
+  sensor is far slower.
+- **A chain run of 7.3 CPU minutes.** A 0.5 ns step limit everywhere and 10 ps breakpoints over
+  6.5 ns windows. Now 2 ns and 20 ps over 4.7 ns, about 4.4 minutes at tt.
