@@ -137,9 +137,11 @@ A second reading of the plan found five more cases.
        has fallen. A held arm latch then lets idle noise on ``crossing`` set ``stop``
        nanoseconds late.
      - High
-     - The arm latch clears about 1 ns after ``arm`` falls unless ``stop`` is set.
+     - The arm latch clears about 1 ns after ``arm`` falls unless ``stop`` is set. Because
+       the flip-flop now samples on ``crossing`` delayed by about 1 ns, the hold-off runs
+       from a full-swing copy of ``arm`` and lasts 0.9 to 2 ns over the corners.
      - ``latch`` late-arm sequence; ``chain`` near-threshold pulse followed by a small
-       disturbance, which must give a stop on time or none.
+       disturbance, which must give a stop on time or none (none at every corner so far).
    * - S2
      - A calibration switch across the gain-stage inputs shorts the I R trim voltage, so
        the LSB shrinks to about 0.02 mV during ``cal`` and the search ends on code 0 or

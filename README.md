@@ -38,7 +38,32 @@ Figures from `signoff run signoff/odiris.toml`, on the schematic with estimated 
 (no layout is drawn yet). Each names the bench that printed it. The limits are the
 specification's.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | status |
+|---|---|---|---|---|---|---|---|
+| transimpedance (Ohm) | 3200 to 4800 | 3812 | 4187 | 4200 | 3440 | `tia_ac` | met |
+| bandwidth (MHz) | at least 250 | 342 | 267 | 305 | 429 | `tia_ac` | met |
+| input noise, gc off (nA) | at most 150 | 128.7 | 125.2 | 108.4 | 135.8 | `tia_noise` | met |
+| TIA phase margin, worst loop (deg) | at least 55 | 67.6 | 69.7 | 69.1 | 65.9 | `loop_tia` | met |
+| TIA common-mode margin (deg) | at least 55 | 93.9 | 97.3 | 93.1 | 92.4 | `loop_tia` | met |
+| replica phase margin, gc on (deg) | at least 55 | 73.6 | 76.2 | 75.3 | 71.5 | `loop_replica` | met |
+| replica common-mode margin (deg) | at least 55 | 80.0 | 79.6 | 79.6 | 78.8 | `loop_replica` | met |
+| start-up settling (ns) | at most 1000 | 228 | 334 | 287 | 153 | `startup` | met |
+| stop errors | 0 | 0 | 0 | 0 | 0 | `chain` | met |
+| walk (ps) | at most 120 | 114.3 | 204.4 | 116.7 | 116.8 | `chain` | missed at ss_hot |
+| power, gc on (mW) | at most 18 | 13.18 | | | | `power` | met |
+| trim range (mV) | at least 6 | 6.95 | 7.50 | 7.35 | 6.44 | `trim` | met |
+| offset after calibration (mV) | at most 0.3 | | | | | `calibration` | not built |
+| model agreement (ps) | at most 20 | | | | | `model_check` | not built |
+
+The transimpedance, bandwidth and noise rows hold for the extracted layout in the
+specification. They are met here on the schematic, and the layout is not drawn yet. The walk
+is the worse of trim codes 15 and 16. At code 16 it is 24 ps at tt and 48 ps at ss_hot; at
+code 15 the residual offset delays the 2 uA and the gc-on 20 uA edges, which sets the figure.
+Other figures from the same run, on the schematic at tt: replica share 0.909 at 10 MHz and
+0.908 at 300 MHz, group delay gc on minus gc off -9 ps (`tia_ac`), input noise with gain
+control on 2.0 uA referred to the input (`tia_noise`), trim LSB 0.448 mV with a DNL below
+1e-4 LSB (`trim`), and the arming margin 1116 ps (`chain`). A chain run takes about 4.4 CPU
+minutes at tt.
 
 ## Pins
 

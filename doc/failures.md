@@ -89,6 +89,10 @@ the design. All were seen in ngspice on the schematic.
   threshold, and at 6.7 mV of TIA output it rose 60 ps after `crossing` fell. Its speed is set by
   its 0.5 mA and its offset budget. The flip-flop now samples on `crossing` delayed by about
   1 ns, the same for every amplitude.
+- **No stop at 20 uA with gain control on at ss_hot.** Near its threshold the arming comparator
+  gave a runt pulse of 0.74 V for 0.55 ns, too weak to start the late-arm hold-off, so the arm
+  latch cleared as soon as `arm` fell, 0.6 ns before the delayed sampling edge. Two inverters at
+  the latch input, the first with a low trip point, now restore `arm` to full swing.
 - **Arm latch stuck in reset.** The reset gate took the wrong polarity of the clear signal. The
   latch testbench caught it.
 - **Late-arm hold-off of 3 ns at tt and 4.6 ns at ss_hot.** Its pull-up was too weak, so the
