@@ -11,6 +11,7 @@ setup:
 # whole chain at one corner: stop times, walk and arming margin
 chain: setup
 	signoff sim signoff/odiris.toml chain --corner $(CORNER)
+	@cat build/signoff/odiris.sim.chain/spec/chain/$(CORNER)/post.log
 
 test: setup pytest signoff
 

@@ -133,8 +133,9 @@ held for 300 ns after. `python3 -m odiris.chain` times the stop edges from the w
 delay of each stop from its own pulse's start (extrapolated from the 10 and 90% points of the
 pulse edge), `stop_errors` (missed, doubled or unwanted stops), `walk_ps` (the worse of the two
 codes' latest minus earliest stop) and `arm_margin_ps` (arm ahead of the edge that the latch
-samples). Time steps are 20 ps inside the pulse windows and up to 2 ns elsewhere;
-`make step-check` reruns the chain with both halved.
+samples). Time steps are 20 ps inside the pulse windows and up to 2 ns elsewhere.
+`make step-check` reruns the chain at tt with both halved: on the schematic the walk moved
+from 114.26 to 114.23 ps, well inside the 2 ps that it may move.
 
 ## Layout of the repository
 
