@@ -1,23 +1,23 @@
 .subckt bias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd vss
 
 * REFERENCE
-XMN0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-XMN1 pref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-XMP0 pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMN0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ; iref diode, 50 uA
+XMN1 pref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ; 1:1 copy into the PMOS diode
+XMP0 pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; PMOS diode, 50 uA
 
 * BLOCK CURRENTS
 * One 50 uA PMOS output a block, each landing on the block's own diode-connected NMOS.
-XMP1 ib_tia pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP2 ib_rep pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP3 ib_shp pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP4 ib_tc pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP5 ib_arm pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP1 ib_tia pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the TIA
+XMP2 ib_rep pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the replica
+XMP3 ib_shp pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the shaper
+XMP4 ib_tc pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the timing comparator
+XMP5 ib_arm pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the arming comparator
 
 * COMMON-MODE REFERENCE
 * Diode at the current density of the TIA input pair, so vcm sits at the TIA and replica input
 * common mode (0.62 V at tt). The front end sets its own common mode and does not use it.
-XMN2 vcm iref vss vss sg13_lv_nmos w=0.8u l=1u ng=1 ; 10 uA
-XMP6 vcm vcm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMN2 vcm iref vss vss sg13_lv_nmos w=0.8u l=1u ng=1 ; 9 uA
+XMP6 vcm vcm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 9 uA a micron, as the TIA pair
 
 * SHAPER REFERENCE
 * Two thirds of the supply (0.80 V at 1.2 V), the level at which the shaper's gain stage keeps

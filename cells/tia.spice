@@ -1,8 +1,8 @@
 .subckt tia inp inn fbp fbn outp outn cmo1 cmi1 cmo2 cmi2 gc ib vdd vss
 
 * BIAS
-XMB0 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-XMB1 vcas ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMB0 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; ib diode, 50 uA
+XMB1 vcas ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; 1:1 copy, 46 uA for vcas
 XMB2 tail ib vss vss sg13_lv_nmos w=96u l=0.5u ng=24 ; 24 x ib, output pole with the shaper and arming loads
 XMB3 cref cref vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; input pair density, so vcas tracks the input common mode
 XRB cref vcas vss rppd w=1u l=27u b=0 ; 7 kOhm, 0.35 V below the input common mode
@@ -11,44 +11,44 @@ XRB cref vcas vss rppd w=1u l=27u b=0 ; 7 kOhm, 0.35 V below the input common mo
 * The pair has no tail. Its current is set by the output loads: the input common mode equals
 * the output common mode through Rf, which the diode-connected loads XM4 hold at one Vsg.
 XM1P casp inp vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20 ; 13 um2 for sigma(dVos) 1.5 mV
-XM1N casn inn vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20
+XM1N casn inn vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20 ; 13 um2, as XM1P
 XMCP o1p vcas casp vdd sg13_lv_pmos w=50u l=0.13u ng=10 ; holds the Miller capacitance of XM1 near 2 Cgd
-XMCN o1n vcas casn vdd sg13_lv_pmos w=50u l=0.13u ng=10
+XMCN o1n vcas casn vdd sg13_lv_pmos w=50u l=0.13u ng=10 ; cascode, as XMCP
 
 * FIRST-STAGE LOADS AND COMMON-MODE LOOP 1
 XM3P o1p cmi1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; sets o1 near 0.68 V for the output tail
-XM3N o1n cmi1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+XM3N o1n cmi1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as XM3P
 XR1P o1p cmo1 vss rppd w=1u l=2.9u b=0 ; 815 Ohm, first-stage gain about 6
-XR1N o1n cmo1 vss rppd w=1u l=2.9u b=0
+XR1N o1n cmo1 vss rppd w=1u l=2.9u b=0 ; 815 Ohm, as XR1P
 
 * OUTPUT STAGE AND COMMON-MODE LOOP 2
 XM2P outp o1p tail vss sg13_lv_nmos w=120u l=0.13u ng=24 ; scaled with the tail, keeps o1 near 0.68 V
-XM2N outn o1n tail vss sg13_lv_nmos w=120u l=0.13u ng=24
+XM2N outn o1n tail vss sg13_lv_nmos w=120u l=0.13u ng=24 ; as XM2P
 XM4P outp cmi2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; scaled with the tail, keeps the output common mode
-XM4N outn cmi2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
-XR2P outp cmo2 vss rppd w=1u l=3u b=0 ; 800 Ohm sets the stage gain to the replica's
-XR2N outn cmo2 vss rppd w=1u l=3u b=0
+XM4N outn cmi2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; as XM4P
+XR2P outp cmo2 vss rppd w=1u l=3u b=0 ; 841 Ohm sets the stage gain to the replica's
+XR2N outn cmo2 vss rppd w=1u l=3u b=0 ; as XR2P
 
 * MILLER COMPENSATION
-XCCP outp zcp cap_cmim w=10u l=10u
-XCCN outn zcn cap_cmim w=10u l=10u
+XCCP outp zcp cap_cmim w=10u l=10u ; 0.15 pF Miller capacitor
+XCCN outn zcn cap_cmim w=10u l=10u ; 0.15 pF, as XCCP
 XRZP zcp o1p vss rppd w=1u l=5u b=0 ; 1.35 kOhm nulling resistor
-XRZN zcn o1n vss rppd w=1u l=5u b=0
+XRZN zcn o1n vss rppd w=1u l=5u b=0 ; 1.35 kOhm, as XRZP
 
 * FEEDBACK
 XRFP fbp outn vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm
-XRFN fbn outp vss rppd w=1u l=15.55u b=0
+XRFN fbn outp vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm, as XRFP
 XCFP fbp outn cap_cmim w=6.3u l=6.3u ; 60 fF, one ninth of the replica's
-XCFN fbn outp cap_cmim w=6.3u l=6.3u
+XCFN fbn outp cap_cmim w=6.3u l=6.3u ; 60 fF, as XCFP
 
 * Another 24 fF is switched in with gc low only. Without it the gc-off delay moves with the
 * process and resistor corners by about 75 ps against the equalised gc-on delay, and with it by 50.
 XCDP fbp dcp cap_cmim w=4u l=4u ; 24 fF
-XCDN fbn dcn cap_cmim w=4u l=4u
+XCDN fbn dcn cap_cmim w=4u l=4u ; 24 fF, as XCDP
 XSDP dcp gcb outn vss sg13_lv_nmos w=8u l=0.13u ng=2 ; transmission gate, the output sits near mid-supply
-XSDQ dcp gc outn vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XSDN dcn gcb outp vss sg13_lv_nmos w=8u l=0.13u ng=2
-XSDM dcn gc outp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XSDQ dcp gc outn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; PMOS half at twice the NMOS width
+XSDN dcn gcb outp vss sg13_lv_nmos w=8u l=0.13u ng=2 ; transmission gate, as XSDP
+XSDM dcn gc outp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; PMOS half, as XSDQ
 
 * BALANCING CAPACITOR
 XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
@@ -59,13 +59,13 @@ XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
 * and noise alike. The switched capacitors from each input to its own first-stage output add
 * Miller capacitance, so that the input node keeps its time constant against the tenfold
 * feedback admittance and the output keeps its delay and shape.
-XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
+XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice the NMOS
 XRSP o1p gsp vss rppd w=1u l=1.2u b=0 ; gc-on gain cut, also trims the gc-on delay spread
-XRSN o1n gsn vss rppd w=1u l=1.2u b=0
-XSG gsp gcb gsn vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XRSN o1n gsn vss rppd w=1u l=1.2u b=0 ; gain cut, as XRSP
+XSG gsp gcb gsn vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; switch of the gc-on gain cut
 XCEP inp eqp cap_cmim w=29.7u l=29.7u ; 1.32 pF, sets the gc-on group delay to the gc-off one
-XCEN inn eqn cap_cmim w=29.7u l=29.7u
-XSEP eqp gcb o1p vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XSEN eqn gcb o1n vdd sg13_lv_pmos w=60u l=0.13u ng=12
+XCEN inn eqn cap_cmim w=29.7u l=29.7u ; 1.32 pF, as XCEP
+XSEP eqp gcb o1p vdd sg13_lv_pmos w=60u l=0.13u ng=12 ; wide switch in series with 1.32 pF
+XSEN eqn gcb o1n vdd sg13_lv_pmos w=60u l=0.13u ng=12 ; as XSEP
 .ends

@@ -110,3 +110,11 @@ the design. All were seen in ngspice on the schematic.
   sensor is far slower.
 - **A chain run of 7.3 CPU minutes.** A 0.5 ns step limit everywhere and 10 ps breakpoints over
   6.5 ns windows. Now 2 ns and 20 ps over 4.7 ns, about 4.4 minutes at tt.
+- **Walk of 204 ps at ss_hot (open).** At trim code 15 the 2 uA edge comes 145 ps and the gc-on
+  20 uA edge 205 ps after the 20 uA gc-off edge. Codes 15 and 16 move the 2 uA edge by 161 ps, so
+  one LSB (0.48 mV at ss_hot) costs about 330 ps/mV, a slope of only 3 mV/ns at the gain-stage
+  input, where the slow ss_hot TIA (267 MHz) and the calibration switches leave little of the
+  pulse's curvature. The gc-on 20 uA pulse (6.7 mV) adds its smaller slope and the 25 ps
+  group-delay difference of the two settings at ss_hot. Not fixed yet. The directions are a
+  longer CR time constant at the same I R LSB (twice the return resistance, half the DAC unit),
+  which doubles the slope, and a TIA that keeps more bandwidth at ss_hot.
