@@ -91,12 +91,19 @@ def test_missing_case_is_reported():
     assert chain.missing_cases(windows) == ["0 uA with gc on"]
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / chain.FILE, chain_waves(NOMINAL), chain.VECTORS)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run_main(folder, monkeypatch, capsys, cases):
+    """Run the post script on synthetic waveforms, or on none when cases is None."""
+    if cases is not None:
+        write_wrdata(folder / chain.FILE, chain_waves(cases), chain.VECTORS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert chain.main() == 0
-    out = capsys.readouterr().out
+    code = chain.main()
+    return code, capsys.readouterr().out
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    code, out = run_main(tmp_path, monkeypatch, capsys, NOMINAL)
+    assert code == 0
     assert "stop_errors = 0" in out
     assert "walk_ps = 60.0" in out
 
@@ -104,28 +111,21 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 def test_main_prints_errors_but_no_walk_when_a_stop_is_missed(tmp_path, monkeypatch, capsys):
     cases = list(NOMINAL)
     cases[7] = (200e-6, 1, None, 0)
-    write_wrdata(tmp_path / chain.FILE, chain_waves(cases), chain.VECTORS)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert chain.main() == 0
-    out = capsys.readouterr().out
+    code, out = run_main(tmp_path, monkeypatch, capsys, cases)
+    assert code == 0
     assert "stop_errors = 1" in out
     assert "walk_ps =" not in out
     assert "arm_margin_ps =" not in out
 
 
 def test_main_fails_without_waveforms(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert chain.main() == 1
-    assert "no such waveform file" in capsys.readouterr().out
+    code, out = run_main(tmp_path, monkeypatch, capsys, None)
+    assert code == 1
+    assert "no such waveform file" in out
 
 
 def test_main_fails_when_a_case_did_not_run(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / chain.FILE, chain_waves(NOMINAL[:4]), chain.VECTORS)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert chain.main() == 1
-    out = capsys.readouterr().out
+    code, out = run_main(tmp_path, monkeypatch, capsys, NOMINAL[:4])
+    assert code == 1
     assert "cases that did not run" in out
     assert "stop_errors" not in out

@@ -62,7 +62,7 @@ code 15 the residual offset delays the 2 uA and the gc-on 20 uA edges, which set
 Other figures from the same run, on the schematic at tt: replica share 0.909 at 10 MHz and
 0.908 at 300 MHz, group delay gc on minus gc off -9 ps (`tia_ac`), input noise with gain
 control on 2.0 uA referred to the input (`tia_noise`), trim LSB 0.448 mV with a DNL below
-1e-4 LSB (`trim`), and the arming margin 1116 ps (`chain`). A chain run takes about 4.4 CPU
+1e-4 LSB (`trim`), and the arming margin 1116 ps (`chain`). A chain run takes about 4.7 CPU
 minutes at tt.
 
 ## Pins
