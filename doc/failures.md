@@ -118,3 +118,9 @@ the design. All were seen in ngspice on the schematic.
   group-delay difference of the two settings at ss_hot. Not fixed yet. The directions are a
   longer CR time constant at the same I R LSB (twice the return resistance, half the DAC unit),
   which doubles the slope, and a TIA that keeps more bandwidth at ss_hot.
+- **Second walk attempt, not kept.** Twice the return resistance (1.95 kOhm) with half the DAC
+  unit current kept the LSB (0.446 mV at tt) and doubled the CR time constant. The walk at
+  ss_hot fell only to 182.3 ps, because one LSB still moved the 2 uA edge by 153 ps: the larger
+  resistance also slows the gain-stage input pole, which gives back most of the slope. At tt the
+  walk rose from 114.3 to 116.9 ps and the timing path's own overdrive walk from 40 to 48.5 ps.
+  The slope must come from the TIA and the gain-stage input instead.
