@@ -94,7 +94,7 @@ code whose calibration trip lies below zero leaves the operating trip within hal
   output stage sized for that load. With `gc` high, both amplifiers cut their first-stage gain
   and switch in capacitors from each input to its own first-stage output, which keep the
   combined loop stable and the pulse delay equal in both settings.
-- `shaper`: 0.45 pF cap_cmim and 0.99 kOhm rppd (about 0.45 ns) into a resistively loaded NMOS
+- `shaper`: 0.45 pF cap_cmim and 0.98 kOhm rppd (about 0.44 ns) into a resistively loaded NMOS
   gain stage. During `cal` series switches part the gain stage from the capacitors, so the
   I R trim acts alike in calibration and operation.
 - `timing_comparator`: six resistor-loaded stages, a weak cross-coupled stage with no
