@@ -6,62 +6,48 @@ Replica loops: own differential loop with gain control on, common-mode loops off
 * T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(return)/v(forward) and Ti = -i(return)/i(forward).
 * Differential loops are opened at both feedback ends together with antiphase injection.
 
-* OUTPUT LOAD
-.include $ROOT/benches/tia_load.sp
-
-* FRONT END WITH EVERY LOOP BROUGHT OUT
-* Bias, TIA and replica as the top level wires them, with the photodiode model at pd and the
-* real next stages on the TIA outputs. The feedback ends (fb) and the common-mode loops (cm)
-* are ports, so that each case below closes all of them but one.
-.subckt frontend pd pdb tfbp tfbn rfbp rfbn tcmo1 tcmi1 tcmo2 tcmi2 rcmo1 rcmi1 rcmo2 rcmi2 gc_source vdd
-Iref vdd iref 50u
-Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias
-Cpd pd 0 0.35p
-Rgc gc_source gc 1k
-Xtia pd pdb tfbp tfbn outp outn tcmo1 tcmi1 tcmo2 tcmi2 gc ib_tia vdd 0 tia
-Xreplica pd pdb rfbp rfbn rcmo1 rcmi1 rcmo2 rcmi2 gc ib_rep vdd 0 replica
-Xload outp outn vref ib_shp ib_arm vdd output_load
-.ends
+* FRONT END AND ITS LOAD
+.include $ROOT/benches/tia_frontend.sp
 
 Vdd vdd 0 {vdd}
 Vgc_on gc_on 0 {vdd}
 Vgc_off gc_off 0 0
 
 * Replica loop with the TIA closed, gc on
-Xron_v ron_v_pd ron_v_pdb ron_v_pd ron_v_pdb ron_v_xp ron_v_xn ron_v_t1o ron_v_t1o ron_v_t2o ron_v_t2o ron_v_r1o ron_v_r1o ron_v_r2o ron_v_r2o gc_on vdd frontend
+Xron_v ron_v_pd ron_v_pdb ron_v_outp ron_v_outn ron_v_pd ron_v_pdb ron_v_xp ron_v_xn ron_v_t1o ron_v_t1o ron_v_t2o ron_v_t2o ron_v_r1o ron_v_r1o ron_v_r2o ron_v_r2o gc_on vdd frontend_open
 Vxron_vp ron_v_xp ron_v_pd dc 0 ac 0.5
 Vxron_vn ron_v_xn ron_v_pdb dc 0 ac -0.5
-Xron_i ron_i_pd ron_i_pdb ron_i_pd ron_i_pdb ron_i_xp ron_i_xn ron_i_t1o ron_i_t1o ron_i_t2o ron_i_t2o ron_i_r1o ron_i_r1o ron_i_r2o ron_i_r2o gc_on vdd frontend
+Xron_i ron_i_pd ron_i_pdb ron_i_outp ron_i_outn ron_i_pd ron_i_pdb ron_i_xp ron_i_xn ron_i_t1o ron_i_t1o ron_i_t2o ron_i_t2o ron_i_r1o ron_i_r1o ron_i_r2o ron_i_r2o gc_on vdd frontend_open
 Vxron_ip ron_i_xp ron_i_pd 0
 Vxron_in ron_i_xn ron_i_pdb 0
 Ixron_ip 0 ron_i_pd dc 0 ac 0.5
 Ixron_in 0 ron_i_pdb dc 0 ac -0.5
 
 * Replica first-stage CM loop, gc off
-Xr1off_v r1off_v_pd r1off_v_pdb r1off_v_pd r1off_v_pdb r1off_v_pd r1off_v_pdb r1off_v_t1o r1off_v_t1o r1off_v_t2o r1off_v_t2o r1off_v_r1o r1off_v_r1i r1off_v_r2o r1off_v_r2o gc_off vdd frontend
+Xr1off_v r1off_v_pd r1off_v_pdb r1off_v_outp r1off_v_outn r1off_v_pd r1off_v_pdb r1off_v_pd r1off_v_pdb r1off_v_t1o r1off_v_t1o r1off_v_t2o r1off_v_t2o r1off_v_r1o r1off_v_r1i r1off_v_r2o r1off_v_r2o gc_off vdd frontend_open
 Vxr1off_v r1off_v_r1o r1off_v_r1i dc 0 ac 1
-Xr1off_i r1off_i_pd r1off_i_pdb r1off_i_pd r1off_i_pdb r1off_i_pd r1off_i_pdb r1off_i_t1o r1off_i_t1o r1off_i_t2o r1off_i_t2o r1off_i_r1o r1off_i_r1i r1off_i_r2o r1off_i_r2o gc_off vdd frontend
+Xr1off_i r1off_i_pd r1off_i_pdb r1off_i_outp r1off_i_outn r1off_i_pd r1off_i_pdb r1off_i_pd r1off_i_pdb r1off_i_t1o r1off_i_t1o r1off_i_t2o r1off_i_t2o r1off_i_r1o r1off_i_r1i r1off_i_r2o r1off_i_r2o gc_off vdd frontend_open
 Vxr1off_i r1off_i_r1o r1off_i_r1i 0
 Ixr1off_i 0 r1off_i_r1i dc 0 ac 1
 
 * Replica output CM loop, gc off
-Xr2off_v r2off_v_pd r2off_v_pdb r2off_v_pd r2off_v_pdb r2off_v_pd r2off_v_pdb r2off_v_t1o r2off_v_t1o r2off_v_t2o r2off_v_t2o r2off_v_r1o r2off_v_r1o r2off_v_r2o r2off_v_r2i gc_off vdd frontend
+Xr2off_v r2off_v_pd r2off_v_pdb r2off_v_outp r2off_v_outn r2off_v_pd r2off_v_pdb r2off_v_pd r2off_v_pdb r2off_v_t1o r2off_v_t1o r2off_v_t2o r2off_v_t2o r2off_v_r1o r2off_v_r1o r2off_v_r2o r2off_v_r2i gc_off vdd frontend_open
 Vxr2off_v r2off_v_r2o r2off_v_r2i dc 0 ac 1
-Xr2off_i r2off_i_pd r2off_i_pdb r2off_i_pd r2off_i_pdb r2off_i_pd r2off_i_pdb r2off_i_t1o r2off_i_t1o r2off_i_t2o r2off_i_t2o r2off_i_r1o r2off_i_r1o r2off_i_r2o r2off_i_r2i gc_off vdd frontend
+Xr2off_i r2off_i_pd r2off_i_pdb r2off_i_outp r2off_i_outn r2off_i_pd r2off_i_pdb r2off_i_pd r2off_i_pdb r2off_i_t1o r2off_i_t1o r2off_i_t2o r2off_i_t2o r2off_i_r1o r2off_i_r1o r2off_i_r2o r2off_i_r2i gc_off vdd frontend_open
 Vxr2off_i r2off_i_r2o r2off_i_r2i 0
 Ixr2off_i 0 r2off_i_r2i dc 0 ac 1
 
 * Replica first-stage CM loop, gc on
-Xr1on_v r1on_v_pd r1on_v_pdb r1on_v_pd r1on_v_pdb r1on_v_pd r1on_v_pdb r1on_v_t1o r1on_v_t1o r1on_v_t2o r1on_v_t2o r1on_v_r1o r1on_v_r1i r1on_v_r2o r1on_v_r2o gc_on vdd frontend
+Xr1on_v r1on_v_pd r1on_v_pdb r1on_v_outp r1on_v_outn r1on_v_pd r1on_v_pdb r1on_v_pd r1on_v_pdb r1on_v_t1o r1on_v_t1o r1on_v_t2o r1on_v_t2o r1on_v_r1o r1on_v_r1i r1on_v_r2o r1on_v_r2o gc_on vdd frontend_open
 Vxr1on_v r1on_v_r1o r1on_v_r1i dc 0 ac 1
-Xr1on_i r1on_i_pd r1on_i_pdb r1on_i_pd r1on_i_pdb r1on_i_pd r1on_i_pdb r1on_i_t1o r1on_i_t1o r1on_i_t2o r1on_i_t2o r1on_i_r1o r1on_i_r1i r1on_i_r2o r1on_i_r2o gc_on vdd frontend
+Xr1on_i r1on_i_pd r1on_i_pdb r1on_i_outp r1on_i_outn r1on_i_pd r1on_i_pdb r1on_i_pd r1on_i_pdb r1on_i_t1o r1on_i_t1o r1on_i_t2o r1on_i_t2o r1on_i_r1o r1on_i_r1i r1on_i_r2o r1on_i_r2o gc_on vdd frontend_open
 Vxr1on_i r1on_i_r1o r1on_i_r1i 0
 Ixr1on_i 0 r1on_i_r1i dc 0 ac 1
 
 * Replica output CM loop, gc on
-Xr2on_v r2on_v_pd r2on_v_pdb r2on_v_pd r2on_v_pdb r2on_v_pd r2on_v_pdb r2on_v_t1o r2on_v_t1o r2on_v_t2o r2on_v_t2o r2on_v_r1o r2on_v_r1o r2on_v_r2o r2on_v_r2i gc_on vdd frontend
+Xr2on_v r2on_v_pd r2on_v_pdb r2on_v_outp r2on_v_outn r2on_v_pd r2on_v_pdb r2on_v_pd r2on_v_pdb r2on_v_t1o r2on_v_t1o r2on_v_t2o r2on_v_t2o r2on_v_r1o r2on_v_r1o r2on_v_r2o r2on_v_r2i gc_on vdd frontend_open
 Vxr2on_v r2on_v_r2o r2on_v_r2i dc 0 ac 1
-Xr2on_i r2on_i_pd r2on_i_pdb r2on_i_pd r2on_i_pdb r2on_i_pd r2on_i_pdb r2on_i_t1o r2on_i_t1o r2on_i_t2o r2on_i_t2o r2on_i_r1o r2on_i_r1o r2on_i_r2o r2on_i_r2i gc_on vdd frontend
+Xr2on_i r2on_i_pd r2on_i_pdb r2on_i_outp r2on_i_outn r2on_i_pd r2on_i_pdb r2on_i_pd r2on_i_pdb r2on_i_t1o r2on_i_t1o r2on_i_t2o r2on_i_t2o r2on_i_r1o r2on_i_r1o r2on_i_r2o r2on_i_r2i gc_on vdd frontend_open
 Vxr2on_i r2on_i_r2o r2on_i_r2i 0
 Ixr2on_i 0 r2on_i_r2i dc 0 ac 1
 

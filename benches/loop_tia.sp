@@ -6,72 +6,58 @@ TIA loops: differential and common-mode phase margins with gain control off and 
 * T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(return)/v(forward) and Ti = -i(return)/i(forward).
 * Differential loops are opened at both feedback ends together with antiphase injection.
 
-* OUTPUT LOAD
-.include $ROOT/benches/tia_load.sp
-
-* FRONT END WITH EVERY LOOP BROUGHT OUT
-* Bias, TIA and replica as the top level wires them, with the photodiode model at pd and the
-* real next stages on the TIA outputs. The feedback ends (fb) and the common-mode loops (cm)
-* are ports, so that each case below closes all of them but one.
-.subckt frontend pd pdb tfbp tfbn rfbp rfbn tcmo1 tcmi1 tcmo2 tcmi2 rcmo1 rcmi1 rcmo2 rcmi2 gc_source vdd
-Iref vdd iref 50u
-Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias
-Cpd pd 0 0.35p
-Rgc gc_source gc 1k
-Xtia pd pdb tfbp tfbn outp outn tcmo1 tcmi1 tcmo2 tcmi2 gc ib_tia vdd 0 tia
-Xreplica pd pdb rfbp rfbn rcmo1 rcmi1 rcmo2 rcmi2 gc ib_rep vdd 0 replica
-Xload outp outn vref ib_shp ib_arm vdd output_load
-.ends
+* FRONT END AND ITS LOAD
+.include $ROOT/benches/tia_frontend.sp
 
 Vdd vdd 0 {vdd}
 Vgc_on gc_on 0 {vdd}
 Vgc_off gc_off 0 0
 
 * TIA loop, gc off
-Xtoff_v toff_v_pd toff_v_pdb toff_v_xp toff_v_xn toff_v_pd toff_v_pdb toff_v_t1o toff_v_t1o toff_v_t2o toff_v_t2o toff_v_r1o toff_v_r1o toff_v_r2o toff_v_r2o gc_off vdd frontend
+Xtoff_v toff_v_pd toff_v_pdb toff_v_outp toff_v_outn toff_v_xp toff_v_xn toff_v_pd toff_v_pdb toff_v_t1o toff_v_t1o toff_v_t2o toff_v_t2o toff_v_r1o toff_v_r1o toff_v_r2o toff_v_r2o gc_off vdd frontend_open
 Vxtoff_vp toff_v_xp toff_v_pd dc 0 ac 0.5
 Vxtoff_vn toff_v_xn toff_v_pdb dc 0 ac -0.5
-Xtoff_i toff_i_pd toff_i_pdb toff_i_xp toff_i_xn toff_i_pd toff_i_pdb toff_i_t1o toff_i_t1o toff_i_t2o toff_i_t2o toff_i_r1o toff_i_r1o toff_i_r2o toff_i_r2o gc_off vdd frontend
+Xtoff_i toff_i_pd toff_i_pdb toff_i_outp toff_i_outn toff_i_xp toff_i_xn toff_i_pd toff_i_pdb toff_i_t1o toff_i_t1o toff_i_t2o toff_i_t2o toff_i_r1o toff_i_r1o toff_i_r2o toff_i_r2o gc_off vdd frontend_open
 Vxtoff_ip toff_i_xp toff_i_pd 0
 Vxtoff_in toff_i_xn toff_i_pdb 0
 Ixtoff_ip 0 toff_i_pd dc 0 ac 0.5
 Ixtoff_in 0 toff_i_pdb dc 0 ac -0.5
 
 * Combined TIA and replica loop, gc on
-Xton_v ton_v_pd ton_v_pdb ton_v_xp ton_v_xn ton_v_xp ton_v_xn ton_v_t1o ton_v_t1o ton_v_t2o ton_v_t2o ton_v_r1o ton_v_r1o ton_v_r2o ton_v_r2o gc_on vdd frontend
+Xton_v ton_v_pd ton_v_pdb ton_v_outp ton_v_outn ton_v_xp ton_v_xn ton_v_xp ton_v_xn ton_v_t1o ton_v_t1o ton_v_t2o ton_v_t2o ton_v_r1o ton_v_r1o ton_v_r2o ton_v_r2o gc_on vdd frontend_open
 Vxton_vp ton_v_xp ton_v_pd dc 0 ac 0.5
 Vxton_vn ton_v_xn ton_v_pdb dc 0 ac -0.5
-Xton_i ton_i_pd ton_i_pdb ton_i_xp ton_i_xn ton_i_xp ton_i_xn ton_i_t1o ton_i_t1o ton_i_t2o ton_i_t2o ton_i_r1o ton_i_r1o ton_i_r2o ton_i_r2o gc_on vdd frontend
+Xton_i ton_i_pd ton_i_pdb ton_i_outp ton_i_outn ton_i_xp ton_i_xn ton_i_xp ton_i_xn ton_i_t1o ton_i_t1o ton_i_t2o ton_i_t2o ton_i_r1o ton_i_r1o ton_i_r2o ton_i_r2o gc_on vdd frontend_open
 Vxton_ip ton_i_xp ton_i_pd 0
 Vxton_in ton_i_xn ton_i_pdb 0
 Ixton_ip 0 ton_i_pd dc 0 ac 0.5
 Ixton_in 0 ton_i_pdb dc 0 ac -0.5
 
 * TIA first-stage CM loop, gc off
-Xt1off_v t1off_v_pd t1off_v_pdb t1off_v_pd t1off_v_pdb t1off_v_pd t1off_v_pdb t1off_v_t1o t1off_v_t1i t1off_v_t2o t1off_v_t2o t1off_v_r1o t1off_v_r1o t1off_v_r2o t1off_v_r2o gc_off vdd frontend
+Xt1off_v t1off_v_pd t1off_v_pdb t1off_v_outp t1off_v_outn t1off_v_pd t1off_v_pdb t1off_v_pd t1off_v_pdb t1off_v_t1o t1off_v_t1i t1off_v_t2o t1off_v_t2o t1off_v_r1o t1off_v_r1o t1off_v_r2o t1off_v_r2o gc_off vdd frontend_open
 Vxt1off_v t1off_v_t1o t1off_v_t1i dc 0 ac 1
-Xt1off_i t1off_i_pd t1off_i_pdb t1off_i_pd t1off_i_pdb t1off_i_pd t1off_i_pdb t1off_i_t1o t1off_i_t1i t1off_i_t2o t1off_i_t2o t1off_i_r1o t1off_i_r1o t1off_i_r2o t1off_i_r2o gc_off vdd frontend
+Xt1off_i t1off_i_pd t1off_i_pdb t1off_i_outp t1off_i_outn t1off_i_pd t1off_i_pdb t1off_i_pd t1off_i_pdb t1off_i_t1o t1off_i_t1i t1off_i_t2o t1off_i_t2o t1off_i_r1o t1off_i_r1o t1off_i_r2o t1off_i_r2o gc_off vdd frontend_open
 Vxt1off_i t1off_i_t1o t1off_i_t1i 0
 Ixt1off_i 0 t1off_i_t1i dc 0 ac 1
 
 * TIA output CM loop, gc off
-Xt2off_v t2off_v_pd t2off_v_pdb t2off_v_pd t2off_v_pdb t2off_v_pd t2off_v_pdb t2off_v_t1o t2off_v_t1o t2off_v_t2o t2off_v_t2i t2off_v_r1o t2off_v_r1o t2off_v_r2o t2off_v_r2o gc_off vdd frontend
+Xt2off_v t2off_v_pd t2off_v_pdb t2off_v_outp t2off_v_outn t2off_v_pd t2off_v_pdb t2off_v_pd t2off_v_pdb t2off_v_t1o t2off_v_t1o t2off_v_t2o t2off_v_t2i t2off_v_r1o t2off_v_r1o t2off_v_r2o t2off_v_r2o gc_off vdd frontend_open
 Vxt2off_v t2off_v_t2o t2off_v_t2i dc 0 ac 1
-Xt2off_i t2off_i_pd t2off_i_pdb t2off_i_pd t2off_i_pdb t2off_i_pd t2off_i_pdb t2off_i_t1o t2off_i_t1o t2off_i_t2o t2off_i_t2i t2off_i_r1o t2off_i_r1o t2off_i_r2o t2off_i_r2o gc_off vdd frontend
+Xt2off_i t2off_i_pd t2off_i_pdb t2off_i_outp t2off_i_outn t2off_i_pd t2off_i_pdb t2off_i_pd t2off_i_pdb t2off_i_t1o t2off_i_t1o t2off_i_t2o t2off_i_t2i t2off_i_r1o t2off_i_r1o t2off_i_r2o t2off_i_r2o gc_off vdd frontend_open
 Vxt2off_i t2off_i_t2o t2off_i_t2i 0
 Ixt2off_i 0 t2off_i_t2i dc 0 ac 1
 
 * TIA first-stage CM loop, gc on
-Xt1on_v t1on_v_pd t1on_v_pdb t1on_v_pd t1on_v_pdb t1on_v_pd t1on_v_pdb t1on_v_t1o t1on_v_t1i t1on_v_t2o t1on_v_t2o t1on_v_r1o t1on_v_r1o t1on_v_r2o t1on_v_r2o gc_on vdd frontend
+Xt1on_v t1on_v_pd t1on_v_pdb t1on_v_outp t1on_v_outn t1on_v_pd t1on_v_pdb t1on_v_pd t1on_v_pdb t1on_v_t1o t1on_v_t1i t1on_v_t2o t1on_v_t2o t1on_v_r1o t1on_v_r1o t1on_v_r2o t1on_v_r2o gc_on vdd frontend_open
 Vxt1on_v t1on_v_t1o t1on_v_t1i dc 0 ac 1
-Xt1on_i t1on_i_pd t1on_i_pdb t1on_i_pd t1on_i_pdb t1on_i_pd t1on_i_pdb t1on_i_t1o t1on_i_t1i t1on_i_t2o t1on_i_t2o t1on_i_r1o t1on_i_r1o t1on_i_r2o t1on_i_r2o gc_on vdd frontend
+Xt1on_i t1on_i_pd t1on_i_pdb t1on_i_outp t1on_i_outn t1on_i_pd t1on_i_pdb t1on_i_pd t1on_i_pdb t1on_i_t1o t1on_i_t1i t1on_i_t2o t1on_i_t2o t1on_i_r1o t1on_i_r1o t1on_i_r2o t1on_i_r2o gc_on vdd frontend_open
 Vxt1on_i t1on_i_t1o t1on_i_t1i 0
 Ixt1on_i 0 t1on_i_t1i dc 0 ac 1
 
 * TIA output CM loop, gc on
-Xt2on_v t2on_v_pd t2on_v_pdb t2on_v_pd t2on_v_pdb t2on_v_pd t2on_v_pdb t2on_v_t1o t2on_v_t1o t2on_v_t2o t2on_v_t2i t2on_v_r1o t2on_v_r1o t2on_v_r2o t2on_v_r2o gc_on vdd frontend
+Xt2on_v t2on_v_pd t2on_v_pdb t2on_v_outp t2on_v_outn t2on_v_pd t2on_v_pdb t2on_v_pd t2on_v_pdb t2on_v_t1o t2on_v_t1o t2on_v_t2o t2on_v_t2i t2on_v_r1o t2on_v_r1o t2on_v_r2o t2on_v_r2o gc_on vdd frontend_open
 Vxt2on_v t2on_v_t2o t2on_v_t2i dc 0 ac 1
-Xt2on_i t2on_i_pd t2on_i_pdb t2on_i_pd t2on_i_pdb t2on_i_pd t2on_i_pdb t2on_i_t1o t2on_i_t1o t2on_i_t2o t2on_i_t2i t2on_i_r1o t2on_i_r1o t2on_i_r2o t2on_i_r2o gc_on vdd frontend
+Xt2on_i t2on_i_pd t2on_i_pdb t2on_i_outp t2on_i_outn t2on_i_pd t2on_i_pdb t2on_i_pd t2on_i_pdb t2on_i_t1o t2on_i_t1o t2on_i_t2o t2on_i_t2i t2on_i_r1o t2on_i_r1o t2on_i_r2o t2on_i_r2o gc_on vdd frontend_open
 Vxt2on_i t2on_i_t2o t2on_i_t2i 0
 Ixt2on_i 0 t2on_i_t2i dc 0 ac 1
 

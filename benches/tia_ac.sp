@@ -1,21 +1,9 @@
 TIA and replica: transimpedance, bandwidth, replica share and group delay in both gain settings
 
-* OUTPUT LOAD
-.include $ROOT/benches/tia_load.sp
+* FRONT END AND ITS LOAD
+.include $ROOT/benches/tia_frontend.sp
 
-* FRONT END
-* Bias, TIA and replica as the top level wires them, with the photodiode model at pd, and the
-* real next stages on the TIA outputs.
-.subckt frontend pd outp outn gc_source vdd
-Iref vdd iref 50u
-Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias
-Cpd pd 0 0.35p
-Rgc gc_source gc 1k
-Xtia pd pdb pd pdb outp outn cmt1 cmt1 cmt2 cmt2 gc ib_tia vdd 0 tia
-Xreplica pd pdb pd pdb cmr1 cmr1 cmr2 cmr2 gc ib_rep vdd 0 replica
-Xload outp outn vref ib_shp ib_arm vdd output_load
-.ends
-
+* TIA alone, without the replica
 .subckt frontend_alone pd outp outn gc_source vdd
 Iref vdd iref 50u
 Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias

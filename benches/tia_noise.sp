@@ -1,20 +1,7 @@
 TIA and replica: output noise to 1 GHz referred to the photodiode current, both gain settings
 
-* OUTPUT LOAD
-.include $ROOT/benches/tia_load.sp
-
-* FRONT END
-* Bias, TIA and replica as the top level wires them, with the photodiode model at pd, and the
-* real next stages on the TIA outputs.
-.subckt frontend pd outp outn gc_source vdd
-Iref vdd iref 50u
-Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias
-Cpd pd 0 0.35p
-Rgc gc_source gc 1k
-Xtia pd pdb pd pdb outp outn cmt1 cmt1 cmt2 cmt2 gc ib_tia vdd 0 tia
-Xreplica pd pdb pd pdb cmr1 cmr1 cmr2 cmr2 gc ib_rep vdd 0 replica
-Xload outp outn vref ib_shp ib_arm vdd output_load
-.ends
+* FRONT END AND ITS LOAD
+.include $ROOT/benches/tia_frontend.sp
 
 Vdd vdd 0 {vdd}
 Vgc_on gc_on 0 {vdd}

@@ -17,8 +17,8 @@ XACP armc armb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; restores swing, drives e
 XACN armc armb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; restores swing, drives eight gates
 
 * ARM HOLD-OFF
-* armx follows arm up at once and falls about 1 ns after arm falls (0.7 to 1.6 ns over the
-* corners). The slow edge is a weak pull-up charging 38 fF.
+* armx follows arm up at once and falls about 1 ns after arm falls. The arm latch clears 0.9 ns
+* (ff_cold) to 2.0 ns (ss_hot) after arm falls. The slow edge is a weak pull-up charging 38 fF.
 XHP late armc vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; weak long PMOS, slow rise of late
 XHN late armc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; strong pull-down, armx follows arm up
 XHC late vss cap_cmim w=5u l=5u ; 38 fF for the 1 ns hold-off
