@@ -6,7 +6,7 @@ TIA and replica: transimpedance, bandwidth, replica share and group delay in bot
 * TIA alone, without the replica
 .subckt frontend_alone pd outp outn gc_source vdd
 Iref vdd iref 50u
-Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias
+Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vref vdd 0 bias
 Cpd pd 0 0.35p
 Rgc gc_source gc 1k
 Xtia pd pdb pd pdb outp outn cmt1 cmt1 cmt2 cmt2 gc ib_tia vdd 0 tia

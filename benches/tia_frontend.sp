@@ -15,7 +15,7 @@ XCwn outn 0 cparasitic c=20f
 * the feedback returns (tfbp, tfbn, rfbp, rfbn) and the CMFB loops of TIA and replica
 .subckt frontend_open pd pdb outp outn tfbp tfbn rfbp rfbn tcmo1 tcmi1 tcmo2 tcmi2 rcmo1 rcmi1 rcmo2 rcmi2 gc_source vdd
 Iref vdd iref 50u
-Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd 0 bias
+Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vref vdd 0 bias
 Cpd pd 0 0.35p
 Rgc gc_source gc 1k
 Xtia pd pdb tfbp tfbn outp outn tcmo1 tcmi1 tcmo2 tcmi2 gc ib_tia vdd 0 tia

@@ -1,4 +1,4 @@
-.subckt bias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd vss
+.subckt bias iref ib_tia ib_rep ib_shp ib_tc ib_arm vref vdd vss
 
 * REFERENCE
 XMN0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ; iref diode, 50 uA
@@ -12,12 +12,6 @@ XMP2 ib_rep pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the re
 XMP3 ib_shp pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the shaper
 XMP4 ib_tc pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the timing comparator
 XMP5 ib_arm pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 copy, 50 uA to the arming comparator
-
-* COMMON-MODE REFERENCE
-* Diode at the current density of the TIA input pair, so vcm sits at the TIA and replica input
-* common mode (0.62 V at tt). The front end sets its own common mode and does not use it.
-XMN2 vcm iref vss vss sg13_lv_nmos w=0.8u l=1u ng=1 ; 9 uA
-XMP6 vcm vcm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 9 uA a micron, as the TIA pair
 
 * SHAPER REFERENCE
 * Two thirds of the supply (0.80 V at 1.2 V), the level at which the shaper's gain stage keeps

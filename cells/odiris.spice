@@ -1,7 +1,7 @@
 .subckt odiris pd vdd vss iref gc arm_th rearm stop cal trim0 trim1 trim2 trim3 trim4 crossing
 
 * BIAS
-Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vcm vref vdd vss bias ; 50 uA iref, 0.3 mA budget
+Xbias iref ib_tia ib_rep ib_shp ib_tc ib_arm vref vdd vss bias ; 50 uA iref, 0.3 mA budget
 
 * FRONT END
 * The feedback returns and the CMFB loops are closed here so that the loop benches can open them.

@@ -15,7 +15,7 @@ the 40 dB input range (2 to 200 uA) into 20 dB at the TIA output (8 to 80 mV).
             +-------+      |       ^ trimp/trimn <-----| 5-bit DAC |   arm    ^      ^ rearm (level)
       |  |  replica        +---> AC coupling ---> arming comparator ----------+
       +--+  444 Ohm, gc         (20 to 45 ns)      threshold = V(arm_th)/50
-   bias: iref --> one mirrored current per block, vcm and the shaper reference
+   bias: iref --> one mirrored current per block and the shaper reference
 ```
 
 ## Quick start
