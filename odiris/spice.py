@@ -1,0 +1,50 @@
+"""ngspice runs for the command benches, which write their own decks."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# lines of an ngspice log that void a run
+FAILURE = re.compile(r"^\s*(error\b|.*\baborted\b|.*timestep too small|.*no such vector)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+def prepare(folder):
+    """Write the .spiceinit that loads the kit's compiled models, one thread."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in KIT_MODELS:
+        if not (models / name).is_file():
+            raise SimulationError(f"{models / name}: kit model missing")
+        lines.append(f"osdi {models / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode in folder and return its log.
+
+    The deck and its log stay in the folder as NAME.sp and NAME.log.
+    """
+    folder = Path(folder)
+    if not (folder / ".spiceinit").is_file():
+        prepare(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        if FAILURE.match(line):
+            raise SimulationError(f"{name}: {line.strip()}")
+    return log
