@@ -171,3 +171,116 @@ A second reading of the plan found five more cases.
      - Decide each bit by a majority of 31 samples, and add the remaining noise from
        ``.noise`` to the residual. Not built yet: the search logic comes later.
      - ``rtl`` with a randomly toggling ``crossing``: *later*.
+
+Review of the amendment
+-----------------------
+
+The first cut gave 1.7 to 2.3 uA of input noise with gain control on and a walk of 204 ps at
+ss_hot. The plan was amended three times, and each amendment was read by one reviewer who had
+no part in it, with the specification, the plan and the first cut's figures. A1 to A5 are on
+joining the two amplifiers' outputs through a switch, A6 to A9 on reading the replica through
+a second CR pair, and A10 to A12 on one error amplifier (the TIA's output stage driven from the
+replica's first stage). The design now reads the replica's outputs through a matched output
+select ahead of the one CR pair, and keeps the one-error-amplifier form as the next step
+should the gc-on noise miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A join switch of 100 Ohm between outputs of a few hundred Ohm still leaves 0.14 to
+       0.25 of A (e_t - e_r) across it, so 1.7 to 2.3 uA falls only to 0.25 to 0.55 uA.
+     - High
+     - No joined outputs. The select reads one amplifier at a time.
+     - ``tia_noise`` (``noise_gc_on_na``) and the row ``noise_gc_on`` at every corner.
+   * - A2
+     - Referred to the single input of the fully differential TIA, both sides' 444 Ohm in
+       parallel with 4.07 kOhm count, 0.29 uA to 1 GHz at 27 C, against a 0.3 uA budget.
+     - Medium
+     - gc-on budget 0.4 uA typical and 0.5 uA worst, with the resistor floor printed beside
+       the figure.
+     - ``tia_noise`` prints ``noise_floor_gc_on_na`` beside ``noise_gc_on_na`` at every
+       corner.
+   * - A3
+     - 6 mV/ns at the gain-stage input for 8.4 mV at ss_hot needs about 303 MHz extracted,
+       and raising the bandwidth everywhere by the first cut's spread takes ff_cold to 160
+       to 175 nA of noise.
+     - High
+     - Slope budgeted as the steepest slope times a crossing ratio (at least 5.5 mV/ns at
+       every corner). The CR places the crossing near the steepest point, the bandwidth's
+       spread over the corners is narrowed rather than raised.
+     - ``chain`` prints ``slope_mv_per_ns``, ``tia_ac`` bandwidth and ``tia_noise`` at
+       every corner.
+   * - A4
+     - A passive delay equaliser after the TIA moves about 15% over the corners and ends
+       60 ps short at ss_hot, a walk near 158 ps.
+     - High
+     - The compensation change is switched with ``gc`` inside both amplifiers.
+     - ``tia_ac`` group delay in both settings and ``chain`` walk at every corner.
+   * - A5
+     - Two CMFB loops on one joined node need 0.22 mA of opposing correction a side for a
+       3 sigma difference of their offsets, or rail.
+     - High
+     - No joined outputs, so each output keeps its own CMFB.
+     - ``loop_tia`` and ``loop_replica`` common-mode margins at every corner.
+   * - A6
+     - The replica output carries its own noise in full plus a tenth of A times the
+       difference, 0.50 uA at tt and 0.55 uA at ff_cold with A = 6.
+     - High
+     - gc-on limit 0.5 uA at every corner. Should reading the replica miss it, one error
+       amplifier is the second attempt.
+     - Row ``noise_gc_on`` at every corner.
+   * - A7
+     - Equalising the delay through the replica's compensation alone takes the share to
+       about 0.80.
+     - High
+     - The same compensation change in both amplifiers, and the replica's loaded gain
+       matched to the TIA's within 2% to 300 MHz.
+     - ``tia_ac`` share at 10 and 300 MHz and group delay in both settings at every corner.
+   * - A8
+     - A switch in the trim path takes the LSB to 0.395 to 0.508 mV, and a second return
+       pair replays one code through another pair.
+     - Medium
+     - The select sits ahead of the CR capacitors, so one CR pair, one return pair and one
+       trim entry serve both settings.
+     - ``trim`` LSB and span at every corner.
+   * - A9
+     - The walk terms added to 118 ps worst, and the gc-on 20 uA return, 0.88 to 0.97 of
+       the gc-off output, crossed at 4.7 mV/ns at ss_hot.
+     - High
+     - gc-on loop gain equal to the gc-off one, walk budget re-summed (86 typical, 113
+       worst).
+     - ``chain`` walk and ``slope_mv_per_ns``, ``tia_ac`` gc-on transimpedance, every
+       corner.
+   * - A10
+     - With one first stage the output stages' difference is open loop, about 0.35 uA of
+       noise and 4.8 mV sigma of offset at the TIA output.
+     - Medium
+     - Only in the one-error-amplifier step, and there the replica's output is read.
+     - ``noise_gc_on`` and the gc-on offset at the select's output on fixed seeds at every
+       corner.
+   * - A11
+     - An output stage that alone drives the CR lags the other by 100 to 160 ps at
+       300 MHz.
+     - Medium
+     - The read output drives the select, CR and arming input, and with gc on that is the
+       replica, whose output stage is sized for it.
+     - ``tia_ac`` share and group delay in both settings at the select's output.
+   * - A12
+     - A switch at an output stage's gate carries the Miller current, 58 ps through
+       100 Ohm.
+     - Low
+     - Only in the one-error-amplifier step.
+     - ``tia_ac`` group delay and ``loop_tia`` at every corner.
+   * - Risk
+     - With every feedback capacitor scaled by nine, the gc-on loop's high-frequency
+       feedback fraction is about 5.5 times the gc-off one.
+     - High
+     - The gc-on loop's margin is shown at its own crossover.
+     - ``loop_tia`` prints the margin and crossover of both settings at every corner.
