@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup chain test pytest signoff bench stimulus step-check
+.PHONY: setup chain test pytest signoff bench stimulus step-check layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,7 +18,30 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# DRAWN CELLS
+# Magic writes rppd without EXTBlock, which the post step adds.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+DRAWN := tia
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py $@
+
+$(DRAWN:%=build/layout/%.gds): | build/layout
+
+build/layout:
+	mkdir -p $@
+
+layout-png: doc/tia_layout.png
+
+doc/tia_layout.png: build/layout/tia.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+signoff: layout
 	@cat signoff/pending
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
