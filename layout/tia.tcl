@@ -34,13 +34,16 @@ proc device {name generator x y params} {
 }
 
 # TAPS, TRACKS AND TRUNKS
-set trunks {vss vdd inp inn outp outn o1p o1n fbp fbn cmo1 cmi1 cmo2 cmi2 gc gcb ib vcas tail
-    casp casn cref zcp zcn dcp dcn eqp eqn gsp gsn}
+# Fast nets sit nearest the rows, and complementary ones alternate with quiet ones to keep
+# the coupling between trunks low. Nets of one channel only need no trunk.
+set trunks {o1p vss o1n vdd outp tail outn cmi2 inp vcas inn gc casp cref casn ib fbp gcb fbn
+    zcp gsp zcn dcp eqp dcn gsn eqn}
 set ports {inp inn fbp fbn outp outn cmo1 cmi1 cmo2 cmi2 gc ib vdd vss}
-set rows_right 34.0
+set rows_right 20.5
+set pitch 0.8
 set index 0
 foreach net $trunks {
-    set trunk($net) [expr {$rows_right + 1.0 + 0.5 * $index}]
+    set trunk($net) [expr {$rows_right + 1.0 + $pitch * $index}]
     set span($net) {}
     incr index
 }
@@ -62,14 +65,16 @@ proc reach {net y} {
 # draws the columns and tracks of the row below and returns the channel's top
 proc channel {bottom} {
     global taps trunk
+    global trunks pitch
     set order {}
     foreach entry $taps {
         set net [lindex $entry 0]
         if {[lsearch $order $net] < 0} {lappend order $net}
     }
+    set order [lsort -command [list by_trunk $trunks] $order]
     set track 0
     foreach net $order {
-        set y [expr {$bottom + 0.3 + 0.5 * $track}]
+        set y [expr {$bottom + 0.3 + $pitch * $track}]
         set xs {}
         foreach entry $taps {
             lassign $entry name x y0
@@ -86,12 +91,22 @@ proc channel {bottom} {
             error "$net needs a trunk"
         }
         set ::seen($net) 1
+        set ::track_at($net) [list [expr {[lindex $xs 0] + 0.25}] $y]
         set xs [lsort -real [concat $xs [expr {[lindex $xs 0] + 0.5}]]]
         rect metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.1}]
         incr track
     }
     set taps {}
-    return [expr {$bottom + 0.3 + 0.5 * $track + 0.2}]
+    return [expr {$bottom + 0.3 + $pitch * $track + 0.2}]
+}
+
+# tracks in the order of the trunks, local nets last
+proc by_trunk {trunks a b} {
+    set ia [lsearch $trunks $a]
+    set ib [lsearch $trunks $b]
+    if {$ia < 0} {set ia 1000}
+    if {$ib < 0} {set ib 1000}
+    return [expr {$ia - $ib}]
 }
 
 # MOS AND RESISTOR ROWS
@@ -225,62 +240,25 @@ set taps {}
 set pins {}
 set widest 0
 
-# EQUALISING CAPACITORS AND THEIR BAND
-set equaliser 29.7
+# EQUALISING AND BALANCING CAPACITORS, BELOW THE ROWS
+set equaliser 29.7             ;# XCEP, XCEN
+set balance 15.2               ;# XCBAL
 cap XCEP $equaliser 15.45 -16.5 inp eqp -1 10.0 13.0
 cap XCEN $equaliser 47.35 -16.5 inn eqn -1 -10.0 -13.0
-set bottom [expr {[band 1.0 0.5] + 0.6}]
+cap XCBAL $balance 72.0 -8.8 inn vss -1 -3.0 3.0
+set bottom [expr {[band 1.0 $pitch] + 0.6}]
 
-# BIAS
-set bias {w 4 l 0.5 nf 12}     ;# XMB2, two units
-set mirror {w 4 l 0.5 nf 1}    ;# XMB0, XMB1
-mosrow sg13_lv_nmos $bottom [list \
-    [list XMB2_0 $bias {tail ib vss}] \
-    [list XMB0 $mirror {ib ib vss}] \
-    [list XMB1 $mirror {vcas ib vss}] \
-    [list XMB2_1 $bias {tail ib vss}]]
-set bottom [channel $row_top]
-
-# OUTPUT STAGE
-# common centroid in one row: P N N P N P P N
-set output {w 5 l 0.13 nf 6}   ;# XM2P, XM2N, four units each
-set units {}
-foreach {side index} {P 0 N 0 N 1 P 1 N 2 P 2 P 3 N 3} {
-    set nets [expr {$side eq "P" ? {outp o1p tail} : {outn o1n tail}}]
-    lappend units [list XM2${side}_$index $output $nets]
-}
-mosrow sg13_lv_nmos $bottom $units
-set bottom [channel $row_top]
-
-# FIRST-STAGE LOADS AND THE GC-LOW SWITCHES, NMOS
-set load {w 4 l 0.13 nf 2}     ;# XM3P, XM3N, two units each
-set switch_n {w 4 l 0.13 nf 2} ;# XSDP, XSDN
-set inverter_n {w 1 l 0.13 nf 1}
-mosrow sg13_lv_nmos $bottom [list \
-    [list XSDP $switch_n {dcp gcb outn}] \
-    [list XM3P_0 $load {o1p cmi1 vss}] \
-    [list XM3N_0 $load {o1n cmi1 vss}] \
-    [list XM3N_1 $load {o1n cmi1 vss}] \
-    [list XM3P_1 $load {o1p cmi1 vss}] \
-    [list XSDN $switch_n {dcn gcb outp}] \
-    [list XMGN $inverter_n {gcb gc vss}]]
-set bottom [channel $row_top]
-
-# CASCODES
-set cascode {w 5 l 0.13 nf 5}  ;# XMCP, XMCN, two units each
-set reference {w 5 l 0.13 nf 1}
-set gain_switch {w 5 l 0.13 nf 4}
+# EQUALISER SWITCHES
+set equaliser_switch {w 5 l 0.13 nf 12}  ;# XSEP, XSEN
+set inverter_p {w 2 l 0.13 nf 1}         ;# XMGP
 mosrow sg13_lv_pmos $bottom [list \
-    [list XMB3 $reference {cref cref vdd}] \
-    [list XMCP_0 $cascode {o1p vcas casp}] \
-    [list XMCN_0 $cascode {o1n vcas casn}] \
-    [list XMCN_1 $cascode {o1n vcas casn}] \
-    [list XMCP_1 $cascode {o1p vcas casp}] \
-    [list XSG $gain_switch {gsp gcb gsn}]]
+    [list XSEP $equaliser_switch {eqp gcb o1p}] \
+    [list XSEN $equaliser_switch {eqn gcb o1n}] \
+    [list XMGP $inverter_p {gcb gc vdd}]]
 set bottom [channel $row_top]
 
 # INPUT PAIR
-# common centroid over two rows: P N N P above N P P N
+# common centroid over two rows: N P P N below P N N P
 set pair {w 5 l 0.13 nf 5}     ;# XM1P, XM1N, four units each
 foreach order {{N P P N} {P N N P}} first {0 2} {
     set units {}
@@ -295,25 +273,93 @@ foreach order {{N P P N} {P N N P}} first {0 2} {
     set bottom [channel $row_top]
 }
 
+# CASCODES
+set cascode {w 5 l 0.13 nf 5}  ;# XMCP, XMCN, two units each
+set reference {w 5 l 0.13 nf 1}    ;# XMB3
+set gain_switch {w 5 l 0.13 nf 4}  ;# XSG
+mosrow sg13_lv_pmos $bottom [list \
+    [list XMB3 $reference {cref cref vdd}] \
+    [list XMCP_0 $cascode {o1p vcas casp}] \
+    [list XMCN_0 $cascode {o1n vcas casn}] \
+    [list XMCN_1 $cascode {o1n vcas casn}] \
+    [list XMCP_1 $cascode {o1p vcas casp}] \
+    [list XSG $gain_switch {gsp gcb gsn}]]
+set bottom [channel $row_top]
+
+# FIRST-STAGE AND GAIN-CUT RESISTORS
+set first_resistor {w 1 l 2.9} ;# XR1P, XR1N
+set gain_cut {w 1 l 1.2}       ;# XRSP, XRSN
+resrow $bottom [list \
+    [list XR1P $first_resistor {o1p cmo1}] \
+    [list XRSP $gain_cut {o1p gsp}] \
+    [list XRSN $gain_cut {o1n gsn}] \
+    [list XR1N $first_resistor {o1n cmo1}]]
+set bottom [channel $row_top]
+
+# FIRST-STAGE LOADS AND THE GC-LOW SWITCHES, NMOS
+set load {w 4 l 0.13 nf 2}     ;# XM3P, XM3N, two units each
+set switch_n {w 4 l 0.13 nf 2} ;# XSDP, XSDN
+set inverter_n {w 1 l 0.13 nf 1}   ;# XMGN
+mosrow sg13_lv_nmos $bottom [list \
+    [list XSDP $switch_n {dcp gcb outn}] \
+    [list XM3P_0 $load {o1p cmi1 vss}] \
+    [list XM3N_0 $load {o1n cmi1 vss}] \
+    [list XM3N_1 $load {o1n cmi1 vss}] \
+    [list XM3P_1 $load {o1p cmi1 vss}] \
+    [list XSDN $switch_n {dcn gcb outp}] \
+    [list XMGN $inverter_n {gcb gc vss}]]
+set bottom [channel $row_top]
+
+# OUTPUT STAGE
+# common centroid over two rows: P N N P below N P P N
+set output {w 5 l 0.13 nf 6}   ;# XM2P, XM2N, four units each
+foreach order {{P N N P} {N P P N}} first {0 2} {
+    set units {}
+    set count(P) $first
+    set count(N) $first
+    foreach side $order {
+        set nets [expr {$side eq "P" ? {outp o1p tail} : {outn o1n tail}}]
+        lappend units [list XM2${side}_$count($side) $output $nets]
+        incr count($side)
+    }
+    mosrow sg13_lv_nmos $bottom $units
+    set bottom [channel $row_top]
+}
+
+# NULLING AND OUTPUT RESISTORS
+set nulling {w 1 l 5}          ;# XRZP, XRZN
+set output_resistor {w 1 l 3}  ;# XR2P, XR2N
+resrow $bottom [list \
+    [list XRZP $nulling {zcp o1p}] \
+    [list XR2P $output_resistor {outp cmo2}] \
+    [list XR2N $output_resistor {outn cmo2}] \
+    [list XRZN $nulling {zcn o1n}]]
+set bottom [channel $row_top]
+
+# BIAS
+set bias {w 4 l 0.5 nf 6}      ;# XMB2, four units
+set mirror {w 4 l 0.5 nf 1}    ;# XMB0, XMB1
+foreach diode {XMB0 XMB1} nets {{ib ib vss} {vcas ib vss}} first {0 2} {
+    mosrow sg13_lv_nmos $bottom [list \
+        [list XMB2_$first $bias {tail ib vss}] \
+        [list $diode $mirror $nets] \
+        [list XMB2_[expr {$first + 1}] $bias {tail ib vss}]]
+    set bottom [channel $row_top]
+}
+
 # OUTPUT LOADS AND THE GC-LOW SWITCHES, PMOS
+# XM4 as a two by two common centroid, each row with one switch
 set output_load {w 4 l 0.13 nf 6}  ;# XM4P, XM4N, two units each
 set switch_p {w 4 l 0.13 nf 4}     ;# XSDQ, XSDM
-set inverter_p {w 2 l 0.13 nf 1}
 mosrow sg13_lv_pmos $bottom [list \
     [list XSDQ $switch_p {dcp gc outn}] \
     [list XM4P_0 $output_load {outp cmi2 vdd}] \
-    [list XM4N_0 $output_load {outn cmi2 vdd}] \
+    [list XM4N_0 $output_load {outn cmi2 vdd}]]
+set bottom [channel $row_top]
+mosrow sg13_lv_pmos $bottom [list \
     [list XM4N_1 $output_load {outn cmi2 vdd}] \
     [list XM4P_1 $output_load {outp cmi2 vdd}] \
-    [list XSDM $switch_p {dcn gc outp}] \
-    [list XMGP $inverter_p {gcb gc vdd}]]
-set bottom [channel $row_top]
-
-# EQUALISER SWITCHES
-set equaliser_switch {w 5 l 0.13 nf 12}
-mosrow sg13_lv_pmos $bottom [list \
-    [list XSEP $equaliser_switch {eqp gcb o1p}] \
-    [list XSEN $equaliser_switch {eqn gcb o1n}]]
+    [list XSDM $switch_p {dcn gc outp}]]
 set bottom [channel $row_top]
 
 # FEEDBACK AND BIAS RESISTORS
@@ -330,37 +376,22 @@ resrow $bottom [list \
     [list XRB_2 $bias_resistor {rb2 vcas}]]
 set bottom [channel $row_top]
 
-# FIRST-STAGE, OUTPUT, NULLING AND GAIN-CUT RESISTORS
-set nulling {w 1 l 5}          ;# XRZP, XRZN
-set output_resistor {w 1 l 3}  ;# XR2P, XR2N
-set first_resistor {w 1 l 2.9} ;# XR1P, XR1N
-set gain_cut {w 1 l 1.2}       ;# XRSP, XRSN
-resrow $bottom [list \
-    [list XRZP $nulling {zcp o1p}] \
-    [list XR2P $output_resistor {outp cmo2}] \
-    [list XR1P $first_resistor {o1p cmo1}] \
-    [list XRSP $gain_cut {o1p gsp}] \
-    [list XRSN $gain_cut {o1n gsn}] \
-    [list XR1N $first_resistor {o1n cmo1}] \
-    [list XR2N $output_resistor {outn cmo2}] \
-    [list XRZN $nulling {zcn o1n}]]
-set bottom [channel $row_top]
-
-# MILLER, FEEDBACK, SWITCHED AND BALANCING CAPACITORS
+# MILLER, FEEDBACK AND SWITCHED CAPACITORS, ABOVE THE ROWS
 set miller 10.0                ;# XCCP, XCCN
 set feedback_cap 6.3           ;# XCFP, XCFN
 set switched 4.0               ;# XCDP, XCDN
-set balance 15.2               ;# XCBAL
 set lines [expr {$bottom + 0.5}]
-set base [expr {$lines + 0.5 * 14 + 2.0}]
-cap XCCP $miller 6.8 [expr {$base + 5.6}] outp zcp 1 -2.0 2.0
-cap XCFP $feedback_cap 16.6 [expr {$base + 3.75}] fbp outn 1 -1.5 1.5
-cap XCDP $switched 24.4 [expr {$base + 2.6}] fbp dcp 1 -1.0 1.0
-cap XCBAL $balance 36.0 [expr {$base + 8.2}] inn vss 1 -3.0 3.0
-cap XCDN $switched 47.6 [expr {$base + 2.6}] fbn dcn 1 -1.0 1.0
-cap XCFN $feedback_cap 55.4 [expr {$base + 3.75}] fbn outp 1 -1.5 1.5
-cap XCCN $miller 65.2 [expr {$base + 5.6}] outn zcn 1 -2.0 2.0
-band $lines 0.5
+set base [expr {$lines + $pitch * 12 + 2.0}]
+foreach {name size x top bottom offset} [list \
+        XCCP $miller 5.6 outp zcp 2.0 \
+        XCFP $feedback_cap 15.95 fbp outn 1.5 \
+        XCDP $switched 23.3 fbp dcp 1.0 \
+        XCDN $switched 29.5 fbn dcn 1.0 \
+        XCFN $feedback_cap 36.85 fbn outp 1.5 \
+        XCCN $miller 47.2 outn zcn 2.0] {
+    cap $name $size $x [expr {$base + $size / 2.0 + 0.6}] $top $bottom 1 -$offset $offset
+}
+band $lines $pitch
 
 # TRUNKS AND PORTS
 foreach net $trunks {
@@ -371,11 +402,17 @@ foreach net $trunks {
     rect metal3 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
 }
 foreach net $ports {
-    set x $trunk($net)
-    set ys [lsort -real $span($net)]
-    set y [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+    if {[info exists trunk($net)]} {
+        set x $trunk($net)
+        set ys [lsort -real $span($net)]
+        set y [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+        set layer metal3
+    } else {
+        lassign $track_at($net) x y
+        set layer metal4
+    }
     box ${x}um ${y}um ${x}um ${y}um
-    label $net c metal3
+    label $net c $layer
     port make
 }
 
