@@ -1,4 +1,3 @@
-"""Adds EXTBlock (111/0) over every rppd in a GDS that Magic wrote, in place."""
 import sys
 
 import klayout.db as db
@@ -14,8 +13,8 @@ for cell in layout.each_cell():
     region = db.Region(cell.shapes(poly))
     if region.is_empty():
         sys.exit(f"{cell.name} has no poly")
-    # the kit's rppd cell covers its poly, heads included, by Rppd_b = 0.18 um
-    cell.shapes(extblock).insert(region.bbox().enlarged(layout.dbu and round(0.18 / layout.dbu)))
+    # EXTBlock over the poly, heads included, by Rppd_b (0.18 um) as in the kit's own PCell
+    cell.shapes(extblock).insert(region.bbox().enlarged(round(0.18 / layout.dbu)))
     count += 1
 if count == 0:
     sys.exit("no rppd cell found")

@@ -1,4 +1,3 @@
-"""Writes a small PNG of a GDS cell, all levels of hierarchy shown."""
 import sys
 
 import klayout.lay as lay

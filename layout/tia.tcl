@@ -1,10 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia.tcl
-# Rows run bottom to top, each with a channel of horizontal Metal4 tracks above it. Every
-# device terminal rises on its own Metal3 column into the channel of its row, and nets that
-# leave a channel run on Metal3 trunks in the zone right of the rows. Capacitors connect
-# through Metal5 stubs to the Metal4 lines of a band above or below the rows.
-
 drc off
 snap internal
 load tia -silent
@@ -34,6 +27,8 @@ proc device {name generator x y params} {
 }
 
 # TAPS, TRACKS AND TRUNKS
+# Every device terminal rises on its own Metal3 column into a channel of Metal4 tracks above
+# its row, and a net that leaves its channel runs on a Metal3 trunk right of the rows.
 # Fast nets sit nearest the rows, and complementary ones alternate with quiet ones to keep
 # the coupling between trunks low. Nets of one channel only need no trunk.
 set trunks {o1p vss o1n vdd outp tail outn cmi2 inp vcas inn gc casp cref casn ib fbp gcb fbn
@@ -52,7 +47,6 @@ foreach net $trunks {
 proc tap {net x y} {
     global taps rows_right
     if {$x > $rows_right - 0.5} {error "$net at $x runs into the trunks"}
-    set ::widest [expr {max($::widest, $x)}]
     via via2 $x $y
     lappend taps [list $net $x $y]
 }
@@ -64,8 +58,7 @@ proc reach {net y} {
 
 # draws the columns and tracks of the row below and returns the channel's top
 proc channel {bottom} {
-    global taps trunk
-    global trunks pitch
+    global taps trunk trunks pitch
     set order {}
     foreach entry $taps {
         set net [lindex $entry 0]
@@ -110,7 +103,8 @@ proc by_trunk {trunks a b} {
 }
 
 # MOS AND RESISTOR ROWS
-# Units of a row share their guard rings, so a row has one body connection, at its right end.
+# Sizes give w per finger. Units of a row share their guard rings, so a row has one body
+# connection, at its right end.
 proc mosrow {generator bottom units} {
     global row_top
     set well [expr {$generator eq "sg13_lv_pmos" ? 0.31 : 0.03}]
@@ -128,9 +122,9 @@ proc mosrow {generator bottom units} {
         set w [dict get $size w]
         set l [dict get $size l]
         set nf [dict get $size nf]
-        set pitch [expr {$l + 0.38}]
-        set hp [expr {$nf * $pitch / 2.0}]
-        set ring [expr {$hp + 0.66}]
+        set finger_pitch [expr {$l + 0.38}]
+        set half_width [expr {$nf * $finger_pitch / 2.0}]
+        set ring [expr {$half_width + 0.66}]
         set x [next_unit $last $w $x $ring $y $well]
         set last $w
         device $name $generator $x $y [list w $w l $l nf $nf guard 1 conn_gates 1 \
@@ -140,23 +134,24 @@ proc mosrow {generator bottom units} {
         set yd [expr {$y + $w / 2.0 - 0.24}]
         set ys [expr {$y - $w / 2.0 + 0.24}]
         foreach strap [list $yd $ys] {
-            rect metal2 [expr {$x - $hp - 0.35}] [expr {$strap - 0.1}] [expr {$x + $hp + 0.35}] [expr {$strap + 0.1}]
+            rect metal2 [expr {$x - $half_width - 0.35}] [expr {$strap - 0.1}] [expr {$x + $half_width + 0.35}] [expr {$strap + 0.1}]
         }
         for {set finger 0} {$finger <= $nf} {incr finger} {
-            set xf [expr {$x - $hp + $finger * $pitch}]
+            set xf [expr {$x - $half_width + $finger * $finger_pitch}]
             via via1 $xf [expr {$finger % 2 ? $ys : $yd}]
         }
         set yg [expr {$y + $w / 2.0 + 0.22}]
         foreach pad [list $yg [expr {2 * $y - $yg}]] {
             rect metal2 [expr {$x - 0.4}] [expr {$pad - 0.1}] [expr {$x + 0.4}] [expr {$pad + 0.1}]
         }
-        tap $drain [expr {$x - $hp - 0.2}] $yd
+        tap $drain [expr {$x - $half_width - 0.2}] $yd
         tap $gate $x $yg
-        tap $source [expr {$x + $hp + 0.2}] $ys
+        tap $source [expr {$x + $half_width + 0.2}] $ys
         set x [expr {$x + $ring}]
     }
     body [expr {$generator eq "sg13_lv_pmos" ? "vdd" : "vss"}] [expr {$x - 0.07}] $y
     set row_top [expr {$y + $half}]
+    lappend ::centres $y
 }
 
 # Neighbours of one height share a guard ring. Others keep a gap that clears the implant and
@@ -190,6 +185,7 @@ proc resrow {bottom units} {
     }
     body vss [expr {$x - 0.07}] $y
     set row_top [expr {$y + $half}]
+    lappend ::centres $y
 }
 
 # body contact on a Metal1 tab from the last guard ring
@@ -208,44 +204,67 @@ proc cap {name size x y top bottom direction xtop xbottom} {
     device $name cap_cmim $x $y [list w $size l $size doports 0]
     set edge [expr {$y - $direction * ($size / 2.0 + 0.6)}]
     set stub [expr {$x + $xbottom}]
-    lappend pins [list $bottom $stub $edge [expr {$edge + $direction * 0.3}]]
+    lappend pins [list $bottom $stub [expr {$edge + $direction * 0.3}]]
     set island [expr {$edge - $direction * 0.91}]
     set xt [expr {$x + $xtop}]
     set inner [expr {$y - $direction * ($size / 2.0 - 0.7)}]
     set outer [expr {$island - $direction * 0.63}]
     rect metal6 [expr {$xt - 0.82}] [expr {min($inner, $outer)}] [expr {$xt + 0.82}] [expr {max($inner, $outer)}]
     via via5 $xt $island 0.31
-    lappend pins [list $top $xt [expr {$island - $direction * 0.31}] $island]
+    lappend pins [list $top $xt $island]
 }
 
-# Metal5 stubs to Metal4 lines, one a pin, from first line at y stepping by step
+# A capacitor right of the trunks, centred on a row, whose pins leave at the row's height,
+# where no channel track runs.
+proc sidecap {name size left row top bottom} {
+    global centres
+    set y [lindex $centres $row]
+    set x [expr {$left + $size / 2.0 + 0.6}]
+    device $name cap_cmim $x $y [list w $size l $size doports 0]
+    set low [expr {$y - 0.9}]
+    rect metal5 [expr {$left - 0.7}] [expr {$low - 0.2}] [expr {$left + 0.3}] [expr {$low + 0.2}]
+    via via4 [expr {$left - 0.5}] $low
+    line $bottom [expr {$left - 0.5}] $low
+    set high [expr {$y + 0.9}]
+    set island [expr {$left - 0.91}]
+    rect metal6 [expr {$island - 0.63}] [expr {$high - 0.82}] [expr {$x - $size / 2.0 + 0.7}] [expr {$high + 0.82}]
+    via via5 $island $high 0.31
+    via via4 $island $high
+    line $top $island $high
+}
+
+# a Metal4 line from x to the trunk, at least 0.8 um long for the minimum area
+proc line {net x y} {
+    global trunk
+    set xs [lsort -real [list $x $trunk($net) [expr {$x - 0.4}] [expr {$x + 0.4}]]]
+    rect metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.1}]
+    via via3 $trunk($net) $y
+    reach $net $y
+}
+
+# Metal5 stubs to Metal4 lines, one a pin, from the first line stepping by step
 proc band {first step} {
-    global pins trunk
-    set line $first
+    global pins
+    set y $first
     foreach pin $pins {
-        lassign $pin net x start anchor
-        rect metal5 [expr {$x - 0.2}] [expr {min($anchor, $line) - 0.2}] [expr {$x + 0.2}] [expr {max($anchor, $line) + 0.2}]
-        via via4 $x $line
-        set xs [lsort -real [list $x $trunk($net) [expr {$x - 0.4}] [expr {$x + 0.4}]]]
-        rect metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$line - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$line + 0.1}]
-        via via3 $trunk($net) $line
-        reach $net $line
-        set line [expr {$line + $step}]
+        lassign $pin net x anchor
+        rect metal5 [expr {$x - 0.2}] [expr {min($anchor, $y) - 0.2}] [expr {$x + 0.2}] [expr {max($anchor, $y) + 0.2}]
+        via via4 $x $y
+        line $net $x $y
+        set y [expr {$y + $step}]
     }
     set pins {}
-    return $line
+    return $y
 }
 
 set taps {}
 set pins {}
-set widest 0
+set centres {}
 
-# EQUALISING AND BALANCING CAPACITORS, BELOW THE ROWS
+# EQUALISING CAPACITORS, BELOW THE ROWS
 set equaliser 29.7             ;# XCEP, XCEN
-set balance 15.2               ;# XCBAL
 cap XCEP $equaliser 15.45 -16.5 inp eqp -1 10.0 13.0
 cap XCEN $equaliser 47.35 -16.5 inn eqn -1 -10.0 -13.0
-cap XCBAL $balance 72.0 -8.8 inn vss -1 -3.0 3.0
 set bottom [expr {[band 1.0 $pitch] + 0.6}]
 
 # EQUALISER SWITCHES
@@ -376,22 +395,23 @@ resrow $bottom [list \
     [list XRB_2 $bias_resistor {rb2 vcas}]]
 set bottom [channel $row_top]
 
-# MILLER, FEEDBACK AND SWITCHED CAPACITORS, ABOVE THE ROWS
+# CAPACITORS RIGHT OF THE TRUNKS
+# Each sits on the row given, near the rows of its nets.
 set miller 10.0                ;# XCCP, XCCN
 set feedback_cap 6.3           ;# XCFP, XCFN
 set switched 4.0               ;# XCDP, XCDN
-set lines [expr {$bottom + 0.5}]
-set base [expr {$lines + $pitch * 12 + 2.0}]
-foreach {name size x top bottom offset} [list \
-        XCCP $miller 5.6 outp zcp 2.0 \
-        XCFP $feedback_cap 15.95 fbp outn 1.5 \
-        XCDP $switched 23.3 fbp dcp 1.0 \
-        XCDN $switched 29.5 fbn dcn 1.0 \
-        XCFN $feedback_cap 36.85 fbn outp 1.5 \
-        XCCN $miller 47.2 outn zcn 2.0] {
-    cap $name $size $x [expr {$base + $size / 2.0 + 0.6}] $top $bottom 1 -$offset $offset
+set balance 15.2               ;# XCBAL
+set left [expr {$trunk([lindex $trunks end]) + 2.2}]
+foreach {name size row top bottom} [list \
+        XCBAL $balance 1 inn vss \
+        XCCP $miller 6 outp zcp \
+        XCCN $miller 8 outn zcn \
+        XCDP $switched 10 fbp dcp \
+        XCDN $switched 11 fbn dcn \
+        XCFP $feedback_cap 12 fbp outn \
+        XCFN $feedback_cap 13 fbn outp] {
+    sidecap $name $size $left $row $top $bottom
 }
-band $lines $pitch
 
 # TRUNKS AND PORTS
 foreach net $trunks {
@@ -416,8 +436,6 @@ foreach net $ports {
     port make
 }
 
-select top cell
-puts "CELL [box values] widest $widest"
 file mkdir build/layout
 gds write build/layout/tia.gds
 quit -noprompt
