@@ -396,13 +396,13 @@ resrow $bottom [list \
 set bottom [channel $row_top]
 
 # CAPACITORS RIGHT OF THE TRUNKS
-# Each sits on the row given, near the rows of its nets.
+# Each sits on the row given (0 is the equaliser switches), near the rows of its nets.
 set miller 10.0                ;# XCCP, XCCN
 set feedback_cap 6.3           ;# XCFP, XCFN
 set switched 4.0               ;# XCDP, XCDN
 set balance 15.2               ;# XCBAL
 set left [expr {$trunk([lindex $trunks end]) + 2.2}]
-foreach {name size row top bottom} [list \
+foreach {name size row top_plate bottom_plate} [list \
         XCBAL $balance 1 inn vss \
         XCCP $miller 6 outp zcp \
         XCCN $miller 8 outn zcn \
@@ -410,7 +410,7 @@ foreach {name size row top bottom} [list \
         XCDN $switched 11 fbn dcn \
         XCFP $feedback_cap 12 fbp outn \
         XCFN $feedback_cap 13 fbn outp] {
-    sidecap $name $size $left $row $top $bottom
+    sidecap $name $size $left $row $top_plate $bottom_plate
 }
 
 # TRUNKS AND PORTS
