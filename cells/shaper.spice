@@ -5,12 +5,14 @@ XMB ib ib vss vss sg13_lv_nmos w=8u l=0.3u ng=4 ; ib diode, four 2 um fingers
 XMT tail ib vss vss sg13_lv_nmos w=192u l=0.3u ng=96 $ 24 x ib
 
 * CR DIFFERENTIATOR
-* R and the DAC unit current set the trim LSB (0.448 mV at tt). At 0.5 um width the contact
-* resistance, which does not follow the sheet corners, keeps the LSB inside 0.40 to 0.50 mV.
-XCP inp capp cap_cmim w=17.3u l=17.3u ; 0.45 pF, CR near 0.44 ns
+* R and the DAC unit current set the trim LSB. At 0.5 um width the contact resistance, which
+* does not follow the sheet corners, keeps the LSB inside 0.40 to 0.50 mV. R is 1.5 times the
+* first cut's, so that the calibration switch in series with the capacitor takes a smaller share
+* of the differentiated signal.
+XCP inp capp cap_cmim w=17.3u l=17.3u ; 0.45 pF, CR near 0.66 ns
 XCN inn capn cap_cmim w=17.3u l=17.3u ; 0.45 pF, as XCP
-XRP trimp refp vss rppd w=0.5u l=1.645u b=0 ; 976 Ohm, sets the LSB with the unit
-XRN trimn refn vss rppd w=0.5u l=1.645u b=0 ; 976 Ohm, as XRP
+XRP trimp refp vss rppd w=0.5u l=2.6u b=0 ; 1.46 kOhm, sets the LSB with the unit
+XRN trimn refn vss rppd w=0.5u l=2.6u b=0 ; 1.46 kOhm, as XRP
 
 * CALIBRATION SWITCHES
 * The gain-stage inputs sit near 0.8 V, where an NMOS switch would not conduct, so the series

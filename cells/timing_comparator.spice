@@ -9,6 +9,8 @@ XMT3 tail3 ib vss vss sg13_lv_nmos w=60u l=0.5u ng=30 ; 30 fingers, 150 uA
 XMT4 tail4 ib vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 40 fingers, 200 uA
 XMT5 tail5 ib vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 40 fingers, 200 uA
 XMT6 tail6 ib vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 40 fingers, 200 uA
+XMT7 tail7 ib vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 40 fingers, 200 uA
+XMT8 tail8 ib vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 40 fingers, 200 uA
 XMTX tailx ib vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 40 fingers, 200 uA
 XMTC tailcc ib vss vss sg13_lv_nmos w=10u l=0.5u ng=5 ; 5 fingers, 25 uA, an eighth of XMTX
 XMTO tailout ib vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ; 40 fingers, 200 uA
@@ -31,8 +33,9 @@ XM3N s3p s2n tail3 vss sg13_lv_nmos w=4u l=0.2u ng=2 ; 0.8 um2, as XM3P
 XR3P vdd s3p vss rppd w=1u l=12.885u b=0 ; 3.38 kOhm, as stage 1
 XR3N vdd s3n vss rppd w=1u l=12.885u b=0 ; 3.38 kOhm, as stage 1
 
-* Stages 4 to 6 limit at the large pulses and stay linear at the small ones, so their delay
-* sets the walk: short channels and a gain near two per stage.
+* Stages 4 to 8 limit at the large pulses and stay linear at the small ones, so their delay
+* sets the walk: short channels and a gain near two per stage. Stages 7 and 8 quarter the input
+* that the small pulses need past the trip, which took most of the overdrive delay.
 XM4P s4n s3p tail4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum L for delay
 XM4N s4p s3n tail4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum L, as XM4P
 XR4P vdd s4p vss rppd w=1u l=9.789u b=0 ; 2.59 kOhm, gain near two
@@ -48,11 +51,21 @@ XM6N s6p s5n tail6 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum L, as stage 4
 XR6P vdd s6p vss rppd w=1u l=9.789u b=0 ; 2.59 kOhm, as stage 4
 XR6N vdd s6n vss rppd w=1u l=9.789u b=0 ; 2.59 kOhm, as stage 4
 
+XM7P s7n s6p tail7 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum L, as stage 4
+XM7N s7p s6n tail7 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum L, as stage 4
+XR7P vdd s7p vss rppd w=1u l=9.789u b=0 ; 2.59 kOhm, as stage 4
+XR7N vdd s7n vss rppd w=1u l=9.789u b=0 ; 2.59 kOhm, as stage 4
+
+XM8P s8n s7p tail8 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum L, as stage 4
+XM8N s8p s7n tail8 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum L, as stage 4
+XR8P vdd s8p vss rppd w=1u l=9.789u b=0 ; 2.59 kOhm, as stage 4
+XR8N vdd s8n vss rppd w=1u l=9.789u b=0 ; 2.59 kOhm, as stage 4
+
 * CROSS-COUPLED STAGE
 * The cross-coupled pair runs at an eighth of the input pair current, so the loop gain stays far
 * below one at every corner and the stage has no hysteresis.
-XMXP xn s6p tailx vss sg13_lv_nmos w=4u l=0.13u ng=2 ; input pair on a 200 uA tail
-XMXN xp s6n tailx vss sg13_lv_nmos w=4u l=0.13u ng=2 ; input pair, as XMXP
+XMXP xn s8p tailx vss sg13_lv_nmos w=4u l=0.13u ng=2 ; input pair on a 200 uA tail
+XMXN xp s8n tailx vss sg13_lv_nmos w=4u l=0.13u ng=2 ; input pair, as XMXP
 XMCP xn xp tailcc vss sg13_lv_nmos w=1u l=0.13u ng=1 ; small cross-coupled pair, 25 uA tail
 XMCN xp xn tailcc vss sg13_lv_nmos w=1u l=0.13u ng=1 ; cross-coupled, as XMCP
 XRXP vdd xp vss rppd w=1u l=9.789u b=0 ; 2.59 kOhm, as stage 4
@@ -78,28 +91,28 @@ XMCL cascodeload cascodeload vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; PMOS diode 
 XMCS cascode cascodeload vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; 1:1 copy of the cascode bias
 XMCT cascode cascode cascodebottom vss sg13_lv_nmos w=2u l=0.5u ng=1 ; diode, lifts the cascode gate one Vgs
 XMCB cascodebottom cascodebottom vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; diode at the ib finger density
-XMRD dacgate dacgate vdd vdd sg13_lv_pmos w=44u l=10u ng=22 $ 22 units at 5 uA
+XMRD dacgate dacgate vdd vdd sg13_lv_pmos w=66u l=10u ng=33 $ 33 units at 5 uA
 
 * TRIM DAC
 * A set bit steers its units into trimn, which raises the trip point. Each steering switch is
 * as wide as its bit is heavy, so every unit sees the same drop and the same Vds.
 * bit 4
-XU4_0 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_1 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_2 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_3 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_4 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_5 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_6 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_7 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_8 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_9 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_10 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_11 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_12 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_13 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_14 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU4_15 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
+XU4_0 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_1 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_2 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_3 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_4 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_5 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_6 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_7 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_8 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_9 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_10 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_11 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_12 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_13 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_14 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU4_15 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
 XS4P bit4 trim4buf trimp vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; 0.5 um a unit, 16 units
 XS4N bit4 trim4inv trimn vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; 0.5 um a unit, 16 units
 XI4AP trim4inv trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
@@ -108,14 +121,14 @@ XI4BP trim4buf trim4inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverte
 XI4BN trim4buf trim4inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
 
 * bit 3
-XU3_0 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU3_1 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU3_2 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU3_3 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU3_4 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU3_5 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU3_6 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU3_7 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
+XU3_0 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU3_1 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU3_2 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU3_3 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU3_4 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU3_5 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU3_6 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU3_7 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
 XS3P bit3 trim3buf trimp vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; 0.5 um a unit, 8 units
 XS3N bit3 trim3inv trimn vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; 0.5 um a unit, 8 units
 XI3AP trim3inv trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
@@ -124,10 +137,10 @@ XI3BP trim3buf trim3inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverte
 XI3BN trim3buf trim3inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
 
 * bit 2
-XU2_0 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU2_1 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU2_2 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU2_3 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
+XU2_0 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU2_1 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU2_2 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU2_3 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
 XS2P bit2 trim2buf trimp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 0.5 um a unit, 4 units
 XS2N bit2 trim2inv trimn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 0.5 um a unit, 4 units
 XI2AP trim2inv trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
@@ -136,8 +149,8 @@ XI2BP trim2buf trim2inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverte
 XI2BN trim2buf trim2inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
 
 * bit 1
-XU1_0 bit1 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
-XU1_1 bit1 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
+XU1_0 bit1 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
+XU1_1 bit1 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
 XS1P bit1 trim1buf trimp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 0.5 um a unit, 2 units
 XS1N bit1 trim1inv trimn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 0.5 um a unit, 2 units
 XI1AP trim1inv trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
@@ -146,7 +159,7 @@ XI1BP trim1buf trim1inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverte
 XI1BN trim1buf trim1inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
 
 * bit 0
-XU0_0 bit0 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.23 uA
+XU0_0 bit0 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
 XS0P bit0 trim0buf trimp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; 0.5 um a unit, 1 unit
 XS0N bit0 trim0inv trimn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; 0.5 um a unit, 1 unit
 XI0AP trim0inv trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit

@@ -11,10 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from odiris.edges import WaveformError, crossings, intervals, pulses, read_wrdata
+from odiris.edges import WaveformError, crossing_slope, crossings, intervals, pulses, read_wrdata
 
-# sample is crossing as the stop latch's flip-flop sees it, after its clock delay
-VECTORS = ["ipd", "stop", "rearm", "gc", "sample", "arm", "supply", "trim0", "trim1", "trim2", "trim3", "trim4"]
+# sample is crossing as the stop latch's flip-flop sees it, after its clock delay;
+# trimp and trimn are the gain-stage inputs of the shaper
+VECTORS = ["ipd", "stop", "rearm", "gc", "sample", "arm", "supply", "trim0", "trim1", "trim2", "trim3", "trim4",
+           "trimp", "trimn"]
 FILE = "chain.dat"
 
 STOP_ABOVE_UA = 1.8       # one stop expected
@@ -23,6 +25,7 @@ PULSE_FLOOR_UA = 0.02
 TIMING_TOLERANCE_PS = 120.0
 LATEST_STOP_NS = 10.0
 SUPPLY_UP = 0.9         # windows count once the supply is this far up
+SLOPE_WINDOW_NS = 6.0   # the zero crossing lies this close after the pulse start
 
 # cases that every chain run must hold: (amplitude in uA, gc)
 REQUIRED = [(2.0, 0), (6.3, 0), (20.0, 0), (20.0, 1), (63.0, 1), (200.0, 1), (0.0, 0), (0.0, 1), (0.5, 0)]
@@ -39,6 +42,8 @@ class Window:
     stops: list = field(default_factory=list)
     delay_ps: float = None
     margin_ps: float = None
+    slope: float = None
+    slope_error: str = ""
     verdict: str = ""
 
 
@@ -78,6 +83,17 @@ def analyse(waves, vdd):
             arms = [t for t in arm_rises if window.start <= t <= (edges[-1] if edges else first)]
             if edges and arms:
                 window.margin_ps = (edges[-1] - arms[-1]) * 1e12
+
+    # zero-crossing slope at the gain-stage input
+    difference = waves["trimp"] - waves["trimn"]
+    for window in windows:
+        if window.pulse_start is None or window.amplitude_ua < STOP_ABOVE_UA:
+            continue
+        try:
+            window.slope = crossing_slope(time, difference, window.pulse_start,
+                                          window.pulse_start + SLOPE_WINDOW_NS * 1e-9)
+        except WaveformError as problem:
+            window.slope_error = str(problem)
 
     reference = [w.delay_ps for w in windows
                  if w.gc == 0 and w.delay_ps is not None and abs(w.amplitude_ua - 2.0) < 0.05]
@@ -134,14 +150,25 @@ def walk_ps(windows):
     return worst
 
 
+def slope_mv_per_ns(windows):
+    """Smallest zero-crossing slope over the cases that must stop, or None if one is missing."""
+    slopes = [w.slope for w in windows if w.pulse_start is not None and w.amplitude_ua >= STOP_ABOVE_UA]
+    if not slopes or any(slope is None for slope in slopes):
+        return None
+    return min(slopes) * 1e-6
+
+
 def report(windows, errors, outside):
     lines = []
     for w in windows:
         what = f"{w.amplitude_ua:.2f} uA" if w.pulse_start is not None else "no pulse"
         delay = f", delay {w.delay_ps / 1e3:.4f} ns" if w.delay_ps is not None else ""
         margin = f", armed {w.margin_ps:.0f} ps ahead" if w.margin_ps is not None else ""
+        slope = f", slope {w.slope * 1e-6:.2f} mV/ns" if w.slope is not None else ""
         lines.append(f"window {w.start * 1e9:.1f} ns: {what}, gc {'on' if w.gc else 'off'}, code {w.code}, "
-                     f"{len(w.stops)} stop{'' if len(w.stops) == 1 else 's'}{delay}{margin}: {w.verdict}")
+                     f"{len(w.stops)} stop{'' if len(w.stops) == 1 else 's'}{delay}{margin}{slope}: {w.verdict}")
+        if w.slope_error:
+            lines.append(f"  no slope: {w.slope_error}")
     if outside:
         lines.append(f"{outside} stop edges while rearm was high")
     return lines
@@ -179,6 +206,11 @@ def main():
         print(f"arm_margin_ps = {min(margins):.1f}")
     else:
         print("arm_margin_ps not formed: a case that must stop has no arm or timing edge")
+    slope = slope_mv_per_ns(windows)
+    if slope is None:
+        print("slope_mv_per_ns not formed: a case that must stop has no zero crossing at the gain-stage input")
+    else:
+        print(f"slope_mv_per_ns = {slope:.2f}")
     return 0
 
 if __name__ == "__main__":

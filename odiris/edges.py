@@ -99,3 +99,34 @@ def pulses(time, current, floor):
             raise WaveformError(f"pulse near {begin * 1e9:.3f} ns has no clean rising edge")
         found.append((t10[0] - (t90[0] - t10[0]) / 8, peak))
     return found
+
+
+def crossing_slope(time, value, start, end):
+    """Slope at the zero crossing that ends the first lobe of a pulse, in V/s.
+
+    value is a differentiated pulse whose first lobe must be positive. Zero
+    is its level at start, before the pulse, and the slope is taken over the
+    two samples on either side of the first fall through that level after
+    the lobe's peak. It is returned as a positive number.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 4:
+        raise WaveformError(f"fewer than four samples from {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+    times = time[inside]
+    lobe = value[inside] - np.interp(start, time, value)
+    size = np.max(np.abs(lobe))
+    first = np.nonzero(np.abs(lobe) >= size / 2)[0][0] if size > 0 else 0
+    if size == 0 or lobe[first] < 0:
+        raise WaveformError(f"pulse at {start * 1e9:.3f} ns: first lobe is not positive")
+    # the peak of the first lobe, before the signal first turns negative
+    negative = np.nonzero(lobe[first:] < 0)[0]
+    end_of_lobe = first + negative[0] if len(negative) else len(lobe)
+    high = first + np.argmax(lobe[first:end_of_lobe])
+    falls = np.nonzero((lobe[high:-1] >= 0) & (lobe[high + 1:] < 0))[0]
+    if len(falls) == 0:
+        raise WaveformError(f"pulse at {start * 1e9:.3f} ns: no zero crossing after its peak")
+    at = high + falls[0]
+    first, last = max(at - 1, 0), min(at + 2, len(times) - 1)
+    return -(lobe[last] - lobe[first]) / (times[last] - times[first])

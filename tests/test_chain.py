@@ -1,7 +1,7 @@
 import pytest
 
 from odiris import chain
-from waves import NOMINAL, VDD, chain_waves, write_wrdata
+from waves import NOMINAL, VDD, chain_waves, crossing_slope_of, write_wrdata
 
 
 def judged(cases):
@@ -91,6 +91,35 @@ def test_missing_case_is_reported():
     assert chain.missing_cases(windows) == ["0 uA with gc on"]
 
 
+def test_slope_is_the_smallest_over_the_stop_cases():
+    # 2 uA gives 3.0 mV/ns and 20 uA with gain control on 2.7 mV/ns
+    windows, _, _ = judged(NOMINAL)
+    assert chain.slope_mv_per_ns(windows) == pytest.approx(2.7, rel=1e-6)
+    assert windows[0].slope == pytest.approx(3.0e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_smallest_slope_found_wherever_it_stands(where):
+    slow = (6.3e-6, 0, 2.98e-9, 600e-12, 16, 1.1e6)
+    cases = [slow] + NOMINAL if where == "first" else NOMINAL + [slow]
+    windows, errors, _ = judged(cases)
+    assert errors == 0
+    assert chain.slope_mv_per_ns(windows) == pytest.approx(1.1, rel=1e-6)
+
+
+def test_slope_leaves_out_cases_that_need_no_stop():
+    # the 0.5 uA case gives 0.75 mV/ns, below every stop case
+    windows, _, _ = judged(NOMINAL)
+    assert crossing_slope_of(0.5e-6, 0) * 1e-6 < chain.slope_mv_per_ns(windows)
+
+
+def test_swapped_gain_stage_inputs_void_the_slope():
+    swapped = [case[:4] + (16, -crossing_slope_of(case[0], case[1])) if case[0] else case for case in NOMINAL]
+    windows, _, _ = judged(swapped)
+    assert chain.slope_mv_per_ns(windows) is None
+    assert "first lobe is not positive" in windows[0].slope_error
+
+
 def run_main(folder, monkeypatch, capsys, cases):
     """Run the post script on synthetic waveforms, or on none when cases is None."""
     if cases is not None:
@@ -106,6 +135,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert "stop_errors = 0" in out
     assert "walk_ps = 60.0" in out
+    assert "slope_mv_per_ns = 2.70" in out
 
 
 def test_main_prints_errors_but_no_walk_when_a_stop_is_missed(tmp_path, monkeypatch, capsys):
@@ -129,3 +159,27 @@ def test_main_fails_when_a_case_did_not_run(tmp_path, monkeypatch, capsys):
     assert code == 1
     assert "cases that did not run" in out
     assert "stop_errors" not in out
+
+
+def test_main_fails_without_the_gain_stage_inputs(tmp_path, monkeypatch, capsys):
+    waves = chain_waves(NOMINAL)
+    names = [name for name in chain.VECTORS if name != "trimn"]
+    write_wrdata(tmp_path / chain.FILE, waves, names)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert chain.main() == 1
+    out = capsys.readouterr().out
+    assert "columns, expected" in out
+    assert "slope_mv_per_ns =" not in out
+
+
+def test_main_prints_no_slope_when_a_crossing_is_garbled(tmp_path, monkeypatch, capsys):
+    waves = chain_waves(NOMINAL)
+    waves["trimp"] = waves["trimn"] + 1e-3
+    write_wrdata(tmp_path / chain.FILE, waves, chain.VECTORS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert chain.main() == 0
+    out = capsys.readouterr().out
+    assert "slope_mv_per_ns not formed" in out
+    assert "slope_mv_per_ns =" not in out

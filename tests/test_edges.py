@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from odiris.edges import WaveformError, crossings, intervals, pulses, read_wrdata
-from waves import trapezoid
+from odiris.edges import WaveformError, crossing_slope, crossings, intervals, pulses, read_wrdata
+from waves import lobes, trapezoid
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -90,3 +90,38 @@ def test_settle_time_refuses_a_node_still_moving():
     from odiris.startup import settle_time
     time = np.arange(0, 3e-6, 1e-9)
     assert settle_time(time, 0.1 * time / 1e-6) is None
+
+
+@pytest.mark.parametrize("slope", [3.0e6, 5.5e6, 40e6])
+def test_crossing_slope_of_a_known_lobe(slope):
+    # 3 mV/ns must read 3e6 V/s, not half or twice that
+    time = np.arange(0, 8e-9, 20e-12)
+    value = 0.8 + 0.2e-3 + lobes(time, 1e-9, slope)
+    assert crossing_slope(time, value, 1e-9, 7e-9) == pytest.approx(slope, rel=1e-6)
+
+
+def test_crossing_slope_ignores_the_rest_level():
+    time = np.arange(0, 8e-9, 20e-12)
+    value = lobes(time, 1e-9, 4e6)
+    assert crossing_slope(time, value - 0.3e-3, 1e-9, 7e-9) == pytest.approx(4e6, rel=1e-6)
+
+
+def test_crossing_slope_refuses_a_swapped_sign():
+    time = np.arange(0, 8e-9, 20e-12)
+    with pytest.raises(WaveformError, match="first lobe is not positive"):
+        crossing_slope(time, -lobes(time, 1e-9, 4e6), 1e-9, 7e-9)
+
+
+def test_crossing_slope_refuses_a_pulse_without_crossing():
+    time = np.arange(0, 8e-9, 20e-12)
+    value = trapezoid(time, 2e-9, 1e-3)
+    with pytest.raises(WaveformError, match="no zero crossing"):
+        crossing_slope(time, value, 1e-9, 3.5e-9)
+
+
+def test_crossing_slope_refuses_a_flat_or_empty_window():
+    time = np.arange(0, 8e-9, 20e-12)
+    with pytest.raises(WaveformError, match="first lobe is not positive"):
+        crossing_slope(time, np.full_like(time, 0.8), 1e-9, 7e-9)
+    with pytest.raises(WaveformError, match="fewer than four samples"):
+        crossing_slope(time, lobes(time, 1e-9, 4e6), 9e-9, 10e-9)

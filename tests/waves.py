@@ -17,20 +17,39 @@ def step(time, at, rise=50e-12):
     return np.clip((time - at) / rise + 0.5, 0, 1)
 
 
+def lobes(time, start, slope, crossing=2e-9, width=0.5e-9):
+    """Differentiated pulse: a positive lobe that falls at slope (V/s) through
+    zero crossing after start, then a negative lobe of the same shape."""
+    x = time - start - crossing
+    fall = -slope * x
+    return np.where(np.abs(x) <= width, fall, np.where(np.abs(x) <= 2 * width, slope * (np.abs(x) - 2 * width) * np.sign(x), 0.0))
+
+
+def crossing_slope_of(amplitude, gc):
+    """Zero-crossing slope that the synthetic chain gives a case: 1.5 mV/ns
+    for each uA at the TIA, with gain control taking nine tenths and a little
+    more."""
+    return 1.5e6 * amplitude * 1e6 * (0.09 if gc else 1.0)
+
+
 def chain_waves(cases, window=40e-9, lead=5e-9):
-    """cases: (amplitude_a, gc, stop_delay_s or None, arm_lead_s[, code]) per window.
+    """cases: (amplitude_a, gc, stop_delay_s or None, arm_lead_s[, code[, slope]]) per window.
 
     Each window opens with rearm falling, the pulse comes lead later, and
-    the stop rises stop_delay after the pulse start.
+    the stop rises stop_delay after the pulse start. The gain-stage inputs
+    trimp and trimn carry a differentiated pulse around 0.8 V whose zero
+    crossing falls at slope, by default crossing_slope_of the case.
     """
     total = (len(cases) + 1) * window
     time = np.arange(0, total, STEP)
     waves = {name: np.zeros_like(time) for name in ("ipd", "stop", "gc", "sample", "arm")}
+    difference = np.zeros_like(time)
     rearm = np.full_like(time, VDD)
     trims = [np.zeros_like(time) for _ in range(5)]
     for index, case in enumerate(cases):
         amplitude, gc, delay, arm_lead = case[:4]
         code = case[4] if len(case) > 4 else 16
+        slope = case[5] if len(case) > 5 else crossing_slope_of(amplitude, gc)
         start = index * window + 2e-9
         end = start + window - 4e-9
         for bit in range(5):
@@ -40,6 +59,7 @@ def chain_waves(cases, window=40e-9, lead=5e-9):
         pulse_at = start + lead
         if amplitude:
             waves["ipd"] += trapezoid(time, pulse_at, amplitude)
+            difference += lobes(time, pulse_at, slope)
         if delay is not None:
             edge = pulse_at + delay
             waves["stop"] += VDD * (step(time, edge) - step(time, end))
@@ -49,6 +69,9 @@ def chain_waves(cases, window=40e-9, lead=5e-9):
     for bit in range(5):
         waves[f"trim{bit}"] = trims[bit]
     waves["supply"] = np.full_like(time, VDD)
+    # a small rest offset, as a trim code leaves, which the slope must not see
+    waves["trimp"] = 0.8 + 0.1e-3 + difference / 2
+    waves["trimn"] = 0.8 - difference / 2
     waves["time"] = time
     return waves
 
