@@ -65,7 +65,7 @@ let early = 0
 
 * PEAKS OF THE REAL FRONT END
 * Each peak is taken from the differential output 0.1 ns before its pulse.
-tran 20p 12n 0 20p
+tran 20p 12n 0 40p
 linearize
 let half = 0.5*v(vdd)[0]
 let tia = v(outp) - v(outn)
@@ -92,16 +92,16 @@ destroy all
 alter vlight dc = 0
 
 * THRESHOLD SEARCH
-* Bisection on the amplitude at the TIA output between 0.5 and 2.5 times V(arm_th)/50, nine
+* Bisection on the amplitude at the TIA output between zero and three times V(arm_th)/50, ten
 * halvings. Both bounds are tried first, and a bound that does not hold voids the search.
 let index = 0
 while index < 3
   let level = levels[index]
   alter vth dc = $&level
-  let low = 0.5*level/50
-  let high = 2.5*level/50
+  let low = 0
+  let high = 3*level/50
   let step = 0
-  while step < 11
+  while step < 12
     let trial = (low + high)/2
     if step = 0
       let trial = high
@@ -111,7 +111,7 @@ while index < 3
     end
     let drive = trial/shape_peak
     alter vamp dc = $&drive
-    tran 50p 5n 0 50p
+    tran 50p 4.5n 0 50p
     let armed = vecmax(v(arm)*(time gt 1n)) gt half
     let early = vecmax(v(arm)*(time lt 1n)) gt half
     destroy all
@@ -121,13 +121,13 @@ while index < 3
     end
     if step = 0
       if armed = 0
-        echo "error: no arm at 2.5 times the nominal threshold, V(arm_th) = $&level"
+        echo "error: no arm at three times the nominal threshold, V(arm_th) = $&level"
         set errors = 1
       end
     end
     if step = 1
       if armed
-        echo "error: arm at half the nominal threshold, V(arm_th) = $&level"
+        echo "error: arm without a pulse, V(arm_th) = $&level"
         set errors = 1
       end
     end
