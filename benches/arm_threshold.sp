@@ -23,13 +23,14 @@ Rpole2 pole1b pole2 1k
 Cpole2 pole2 0 0.332p
 
 * DIFFERENTIAL SOURCE
-* Centred on the common mode of the TIA outputs, with 60 Ohm on each side for the output
-* impedance of the closed TIA loop over the pulse spectrum.
+* Centred on the common mode of the TIA outputs. The closed TIA loop has an output impedance of
+* 41 Ohm at 50 MHz, 100 Ohm at 150 MHz and 176 Ohm at 450 MHz (tt, schematic), so each side
+* gets 100 Ohm.
 Vamp amp 0 0
 Bsp sp 0 v=(v(outp)+v(outn))/2 + 0.5*v(amp)*v(pole2)
 Bsn sn 0 v=(v(outp)+v(outn))/2 - 0.5*v(amp)*v(pole2)
-Rsp sp inp 60
-Rsn sn inn 60
+Rsp sp inp 100
+Rsn sn inn 100
 
 * ARMING COMPARATOR UNDER TEST
 Iib vdd ib 50u
