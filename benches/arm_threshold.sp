@@ -65,7 +65,7 @@ let armed = 0
 let early = 0
 
 * PEAKS OF THE REAL FRONT END
-* Each peak is taken from the differential output 0.1 ns before its pulse.
+* Each peak is measured from the differential output 0.1 ns before its pulse.
 tran 20p 12n 0 40p
 linearize
 let half = 0.5*v(vdd)[0]
