@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing the first cut, with its cause and the fix now in
-the design. All were seen in ngspice on the schematic.
+Each entry is a failure met while designing, with its cause and the fix now in the design, or
+the plain statement that it is still open. Entries name the view they were seen on (schematic
+or extracted layout).
 
 ## TIA and replica
 
@@ -99,6 +100,36 @@ the design. All were seen in ngspice on the schematic.
   crossing toggle in the late-arm step gave a stop at ss_hot. A 0.5/0.5 um pull-up gives 0.7 to
   1.6 ns.
 
+- **Pulsed arming threshold 1.48 times the static one (schematic).** Near its threshold the
+  output stages cannot switch within a 1.5 ns pulse (5.91 mV against 4.03 mV at V(arm_th) =
+  0.2 V, tt, no mismatch).
+- **Arming offset of about 1.5 mV sigma at the TIA output (schematic, 10 mismatch samples).**
+  Small pairs sit after the only AC coupling behind a preamp gain of 1.9, so `arm_tracking`,
+  `arm_margin_low` and `arm_margin_high` missed at tt and ss_hot.
+- **Singular-matrix warnings in `tia_ac`.** With two or three front ends in one deck the arming
+  comparator's high-value divider and coupling nodes (`level`, `lp`, `ln`) start the operating
+  point singular, and gmin stepping then converges. Scaling the divider cleared it for two front
+  ends but not for three.
+
+## Layout
+
+- **Devices offset from their places.** The first TIA script divided Magic's `box values` by 200
+  as if they were internal units; they are microns.
+- **418 M2.b spacing errors.** The drain strap came 0.19 um from the generator's gate via pads.
+  Straps moved 0.025 um inward.
+- **48 Cnt.b errors.** Resistors of different lengths sharing a guard ring put the ring contacts
+  out of step. Only units of equal height share a ring now.
+- **M2.d and M4.d minimum area.** Single-finger gate pads and short band lines were too small,
+  and are padded to 0.8 um.
+- **rppd not recognised in LVS.** Magic writes no EXTBlock. A post step adds it over each rppd,
+  grown by 0.18 um as in the kit's PCell.
+- **Extracted TIA walk of 152.9 ps at tt (first-cut TIA, extracted).** The first clean layout put
+  120 to 140 fF on the first-stage outputs and about 150 fF on the outputs, which moved the gc-on
+  minus gc-off group delay from -9 to -115 ps. Grouping rows by net and reordering trunks brought
+  these to 77 to 88 fF and 95 fF and the delay difference to -47 ps, still enough to take the
+  walk at tt from 114.3 to 152.9 ps. The gain-control equalisation must be set on the extracted
+  view.
+
 ## Chain
 
 - **The 20 uA case with gain control on never armed.** With the heavy arming input and the weak
@@ -124,3 +155,21 @@ the design. All were seen in ngspice on the schematic.
   resistance also slows the gain-stage input pole, which gives back most of the slope. At tt the
   walk rose from 114.3 to 116.9 ps and the timing path's own overdrive walk from 40 to 48.5 ps.
   The slope must come from the TIA and the gain-stage input instead.
+- **Walk attempts 3 to 8 (schematic).** Attempts 3, 4 and 6 to 8 were timed on a scratch deck of
+  the front end, shaper and comparator at ss_hot (walk within each gain setting at code 15 / 16;
+  the first cut gave 141.5 / 8.7 ps gc off and 167.7 / 16.4 ps gc on). Attempt 3, a 1.46 kOhm
+  return with a 0.15 uA DAC unit, kept the LSB and raised the slope about 5% (135.4 / 7.1 ps gc
+  off). Attempt 4 added one gain-of-two stage ahead of the cross-coupled stage (114.4 / 22.3 ps),
+  attempt 5 two (105.8 / 27.4 gc off, 125.1 / 25.1 gc on). Attempts 6 to 8 (a third stage, and
+  the first stages at higher current) gained 2 ps each and were dropped. Attempt 5 is in the
+  design: the chain walk is 106.2, 156.3, 108.5 and 116.9 ps at tt, ss_hot, ss_cold and ff_cold,
+  still missed at ss_hot, where the slope at the gain-stage input is 3.33 mV/ns.
+- **Slope at 0.60 of the TIA output's steepest at ss_hot (schematic).** The 24 um PMOS
+  calibration switch (about 280 Ohm at ss_hot) sits in series with the CR capacitor and divides
+  the differentiated current with the return resistor, and about 125 fF at the gain-stage input
+  (input pair 85 fF, DAC 40 fF) divides against the 0.45 pF capacitor. Wider switches, a smaller
+  pair or a doubled R each gained 2 to 10% in AC estimates checked against the transient. Open:
+  5.5 mV/ns at ss_hot needs a faster TIA.
+- **Overdrive delay of 67 ps at ss_hot (schematic).** The 2 uA stop trailed the 20 uA stop
+  because the comparator needed about 0.2 mV past its trip. Two more gain-of-two stages cut it to
+  42 ps.
