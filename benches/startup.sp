@@ -16,8 +16,8 @@ Vtrim4 trim4_source 0 PWL(0 0 1u {vdd})
 Varm_th arm_th_source 0 PWL(0 0 1u 0.2)
 
 .control
-save v(xdut.vref) v(xdut.outp) v(xdut.outn) v(xdut.shp) v(xdut.shn) v(xdut.ib_tia) v(xdut.ib_rep) v(xdut.ib_shp) v(xdut.ib_tc) v(xdut.ib_arm)
+save v(xdut.vref) v(xdut.outp) v(xdut.outn) v(xdut.routp) v(xdut.routn) v(xdut.shp) v(xdut.shn) v(xdut.ib_tia) v(xdut.ib_rep) v(xdut.ib_shp) v(xdut.ib_tc) v(xdut.ib_arm)
 tran 1n 3u 0 5n
-wrdata startup.dat v(xdut.vref) v(xdut.outp) v(xdut.outn) v(xdut.shp) v(xdut.shn) v(xdut.ib_tia) v(xdut.ib_rep) v(xdut.ib_shp) v(xdut.ib_tc) v(xdut.ib_arm)
+wrdata startup.dat v(xdut.vref) v(xdut.outp) v(xdut.outn) v(xdut.routp) v(xdut.routn) v(xdut.shp) v(xdut.shn) v(xdut.ib_tia) v(xdut.ib_rep) v(xdut.ib_shp) v(xdut.ib_tc) v(xdut.ib_arm)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt replica inp inn fbp fbn cmo1 cmi1 cmo2 cmi2 gc ib vdd vss
+.subckt replica inp inn fbp fbn outp outn cmo1 cmi1 cmo2 cmi2 gc ib vdd vss
 
 * BIAS
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; ib diode, 50 uA
@@ -21,15 +21,14 @@ XR1P o1p cmo1 vss rppd w=1u l=2.9u b=0 ; 815 Ohm, as in the TIA
 XR1N o1n cmo1 vss rppd w=1u l=2.9u b=0 ; 815 Ohm, as XR1P
 
 * OUTPUT STAGE AND COMMON-MODE LOOP 2
-* Sized for the 444 Ohm feedback until the loaded gain matches the TIA's from DC to 300 MHz.
-XM2P outp o1p tail vss sg13_lv_nmos w=96u l=0.13u ng=19 ; 1.4 mA a side, 444 Ohm load
+* With gc high the replica drives its feedback, the output select, the shaper's CR and the arming
+* input, and its loaded gain matches the TIA's.
+XM2P outp o1p tail vss sg13_lv_nmos w=96u l=0.13u ng=19 ; 1.4 mA a side, for the 444 Ohm, the select and the CR
 XM2N outn o1n tail vss sg13_lv_nmos w=96u l=0.13u ng=19 ; as XM2P
-XM4P outp cmi2 vdd vdd sg13_lv_pmos w=110u l=0.13u ng=22 ; PMOS load carrying 1.4 mA
-XM4N outn cmi2 vdd vdd sg13_lv_pmos w=110u l=0.13u ng=22 ; as XM4P
-XR2P outp cmo2 vss rppd w=1u l=40u b=0 ; 10.3 kOhm, the feedback dominates the load
-XR2N outn cmo2 vss rppd w=1u l=40u b=0 ; 10.3 kOhm, as XR2P
-XCOP outp vss cap_cmim w=20u l=20u ; 0.6 pF, matches the output pole to the TIA's
-XCON outn vss cap_cmim w=20u l=20u ; 0.6 pF, as XCOP
+XM4P outp cmi2 vdd vdd sg13_lv_pmos w=130u l=0.13u ng=26 ; the TIA's current density, so both outputs sit at one common mode
+XM4N outn cmi2 vdd vdd sg13_lv_pmos w=130u l=0.13u ng=26 ; as XM4P
+XR2P outp cmo2 vss rppd w=1u l=9.5u b=0 ; 2.5 kOhm, sets the loaded gain to the TIA's
+XR2N outn cmo2 vss rppd w=1u l=9.5u b=0 ; as XR2P
 
 * MILLER COMPENSATION
 XCCP outp zcp cap_cmim w=10u l=10u ; 0.15 pF Miller, as in the TIA
@@ -39,16 +38,18 @@ XRZN zcn o1n vss rppd w=1u l=5u b=0 ; 1.35 kOhm, as XRZP
 
 * FEEDBACK
 * Rf/9 and 9 Cf. The series switch sits on the output side, so that the open network only hangs
-* a few tens of femtofarads on the input nodes, and its on-resistance of about 100 Ohm is part
-* of the 444 Ohm.
-XSFP outn gc swn vss sg13_lv_nmos w=40u l=0.13u ng=8 ; NMOS half of the 100 Ohm switch
-XSFQ outn gcb swn vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; PMOS half at twice the NMOS width
-XSFN outp gc swp vss sg13_lv_nmos w=40u l=0.13u ng=8 ; NMOS half, as XSFP
-XSFM outp gcb swp vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; PMOS half, as XSFQ
-XRFP fbp swn vss rppd w=2u l=2.52u b=0 ; 360 Ohm
-XRFN fbn swp vss rppd w=2u l=2.52u b=0 ; 360 Ohm, as XRFP
-XCFP fbp swn cap_cmim w=18.9u l=18.9u ; 0.54 pF, nine times the TIA's gc-on Cf
-XCFN fbn swp cap_cmim w=18.9u l=18.9u ; 0.54 pF, as XCFP
+* a few tens of femtofarads on the input nodes. Its on-resistance of about 50 Ohm is part of the
+* 444 Ohm, and it is wide so that its spread over the corners stays small against the rppd.
+XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
+XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice the NMOS
+XSFP outn gc swn vss sg13_lv_nmos w=80u l=0.13u ng=16 ; NMOS half of the 50 Ohm switch
+XSFQ outn gcb swn vdd sg13_lv_pmos w=160u l=0.13u ng=32 ; PMOS half at twice the NMOS width
+XSFN outp gc swp vss sg13_lv_nmos w=80u l=0.13u ng=16 ; NMOS half, as XSFP
+XSFM outp gcb swp vdd sg13_lv_pmos w=160u l=0.13u ng=32 ; PMOS half, as XSFQ
+XRFP fbp swn vss rppd w=2u l=2.8u b=0 ; 400 Ohm with the switch's 50
+XRFN fbn swp vss rppd w=2u l=2.8u b=0 ; as XRFP
+XCFP fbp swn cap_cmim w=18.9u l=18.9u ; 0.54 pF, nine times the TIA's Cf
+XCFN fbn swp cap_cmim w=18.9u l=18.9u ; as XCFP
 
 * DISABLED LOAD
 * With gc low a differential load of about 2 x 444 Ohm replaces the feedback, so the open-loop
@@ -58,14 +59,15 @@ XSHP outp gc shunt vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; PMOS half at twice the N
 XRSH shunt outn vss rppd w=1u l=3u b=0 ; 841 Ohm plus switch, near 2 x 444
 
 * GAIN CONTROL
-* Gain cut and input equaliser switched with the TIA's.
-XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, as in the TIA
-XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, as in the TIA
-XRSP o1p gsp vss rppd w=1u l=1.2u b=0 ; gain cut, as in the TIA
-XRSN o1n gsn vss rppd w=1u l=1.2u b=0 ; gain cut, as XRSP
-XSG gsp gcb gsn vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; gain-cut switch, as in the TIA
-XCEP inp eqp cap_cmim w=29.7u l=29.7u ; 1.32 pF, as in the TIA
-XCEN inn eqn cap_cmim w=29.7u l=29.7u ; 1.32 pF, as XCEP
-XSEP eqp gcb o1p vdd sg13_lv_pmos w=60u l=0.13u ng=12 ; equaliser switch, as in the TIA
-XSEN eqn gcb o1n vdd sg13_lv_pmos w=60u l=0.13u ng=12 ; as XSEP
+* The TIA's switched Miller branch.
+XCXP outp mxp cap_cmim w=35u l=35u ; 1.85 pF, sets the gc-on delay to the gc-off one
+XCXN outn mxn cap_cmim w=35u l=35u ; as XCXP
+XSXP mxp gc nxp vss sg13_lv_nmos w=60u l=0.13u ng=12 ; NMOS half of the branch switch
+XSXQ mxp gcb nxp vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; PMOS half, which carries it at the first-stage level
+XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP
+XSXM mxn gcb nxn vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; as XSXQ
+XRXP nxp o1p vss rppd w=2u l=0.5u b=0 ; nulling resistor of the branch, with the switch
+XRXN nxn o1n vss rppd w=2u l=0.5u b=0 ; as XRXP
+XRKP mxp nxp vss rppd w=0.5u l=38u b=0 ; 20 kOhm keeper
+XRKN mxn nxn vss rppd w=0.5u l=38u b=0 ; as XRKP
 .ends

@@ -3,7 +3,7 @@
 * BIAS
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; ib diode, 50 uA
 XMB1 vcas ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; 1:1 copy, 46 uA for vcas
-XMB2 tail ib vss vss sg13_lv_nmos w=96u l=0.5u ng=24 ; 24 x ib, output pole with the shaper and arming loads
+XMB2 tail ib vss vss sg13_lv_nmos w=96u l=0.5u ng=24 ; 24 x ib, output pole with the select, shaper and arming loads
 XMB3 cref cref vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; input pair density, so vcas tracks the input common mode
 XRB cref vcas vss rppd w=1u l=27u b=0 ; 7 kOhm, 0.35 V below the input common mode
 
@@ -41,31 +41,26 @@ XRFN fbn outp vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm, as XRFP
 XCFP fbp outn cap_cmim w=6.3u l=6.3u ; 60 fF, one ninth of the replica's
 XCFN fbn outp cap_cmim w=6.3u l=6.3u ; 60 fF, as XCFP
 
-* Another 24 fF is switched in with gc low only. Without it the gc-off delay moves with the
-* process and resistor corners by about 75 ps against the equalised gc-on delay, and with it by 50.
-XCDP fbp dcp cap_cmim w=4u l=4u ; 24 fF
-XCDN fbn dcn cap_cmim w=4u l=4u ; 24 fF, as XCDP
-XSDP dcp gcb outn vss sg13_lv_nmos w=8u l=0.13u ng=2 ; transmission gate, the output sits near mid-supply
-XSDQ dcp gc outn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; PMOS half at twice the NMOS width
-XSDN dcn gcb outp vss sg13_lv_nmos w=8u l=0.13u ng=2 ; transmission gate, as XSDP
-XSDM dcn gc outp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; PMOS half, as XSDQ
-
 * BALANCING CAPACITOR
 XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
 
 * GAIN CONTROL
-* With gc high the replica drives the input nodes in parallel. The first-stage gain is then cut
-* by more than half, which keeps the combined loop stable and divides the gc-on output offset
-* and noise alike. The switched capacitors from each input to its own first-stage output add
-* Miller capacitance, so that the input node keeps its time constant against the tenfold
-* feedback admittance and the output keeps its delay and shape.
+* With gc high the replica's nine-times feedback admittance shares the input node. A second
+* Miller branch, switched in with gc, lowers the amplifier's gain above the input node's own pole
+* by the factor that this admittance adds to the loop, and leaves the DC gain alone. Both
+* amplifiers carry the same branch, so the loop keeps its gc-off crossover and damping and the two
+* gains stay equal. The 20 kOhm keeper holds the branch at the first-stage level while it is
+* off, so that gc switches it in without a step.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
 XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice the NMOS
-XRSP o1p gsp vss rppd w=1u l=1.2u b=0 ; gc-on gain cut, also trims the gc-on delay spread
-XRSN o1n gsn vss rppd w=1u l=1.2u b=0 ; gain cut, as XRSP
-XSG gsp gcb gsn vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; switch of the gc-on gain cut
-XCEP inp eqp cap_cmim w=29.7u l=29.7u ; 1.32 pF, sets the gc-on group delay to the gc-off one
-XCEN inn eqn cap_cmim w=29.7u l=29.7u ; 1.32 pF, as XCEP
-XSEP eqp gcb o1p vdd sg13_lv_pmos w=60u l=0.13u ng=12 ; wide switch in series with 1.32 pF
-XSEN eqn gcb o1n vdd sg13_lv_pmos w=60u l=0.13u ng=12 ; as XSEP
+XCXP outp mxp cap_cmim w=35u l=35u ; 1.85 pF, sets the gc-on delay to the gc-off one
+XCXN outn mxn cap_cmim w=35u l=35u ; as XCXP
+XSXP mxp gc nxp vss sg13_lv_nmos w=60u l=0.13u ng=12 ; NMOS half of the branch switch
+XSXQ mxp gcb nxp vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; PMOS half, which carries it at the first-stage level
+XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP
+XSXM mxn gcb nxn vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; as XSXQ
+XRXP nxp o1p vss rppd w=2u l=0.5u b=0 ; nulling resistor of the branch, with the switch
+XRXN nxn o1n vss rppd w=2u l=0.5u b=0 ; as XRXP
+XRKP mxp nxp vss rppd w=0.5u l=38u b=0 ; 20 kOhm keeper
+XRKN mxn nxn vss rppd w=0.5u l=38u b=0 ; as XRKP
 .ends

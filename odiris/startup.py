@@ -8,7 +8,7 @@ import numpy as np
 
 from odiris.edges import WaveformError, read_wrdata
 
-NODES = ["vref", "outp", "outn", "shp", "shn", "ib_tia", "ib_rep", "ib_shp", "ib_tc", "ib_arm"]
+NODES = ["vref", "outp", "outn", "routp", "routn", "shp", "shn", "ib_tia", "ib_rep", "ib_shp", "ib_tc", "ib_arm"]
 FILE = "startup.dat"
 RAMP_END = 1e-6
 TOLERANCE = 2e-3      # V, each node against its own final value
