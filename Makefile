@@ -26,7 +26,7 @@ DRAWN := tia
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/extblock.py
 	rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py $@
