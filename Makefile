@@ -22,7 +22,7 @@ pytest:
 # Magic writes rppd without EXTBlock, which the post step adds.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-DRAWN := tia
+DRAWN := tia replica
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
