@@ -162,7 +162,8 @@ proc next_unit {last size x ring y well} {
     return [expr {$x + $gap + $ring}]
 }
 
-# Resistor sizes give w and l. The guard ring's half width grows with w.
+# Resistor sizes give w and l. The guard ring's half width grows with w. A Metal2 pad on each
+# tap gives its Via2 the endcap that a narrow head lacks.
 proc resrow {bottom units} {
     global row_top
     set half 0
@@ -180,8 +181,12 @@ proc resrow {bottom units} {
         set x [next_unit $last $l $x $ring $y 0.03]
         set last $l
         device $name rppd $x $y [list w $w l $l bar 0 guard 1 doports 0]
-        tap [lindex $nets 0] [expr {$x - 0.25}] [expr {$y + $l / 2.0 + 0.24}]
-        tap [lindex $nets 1] [expr {$x + 0.25}] [expr {$y - $l / 2.0 - 0.24}]
+        foreach net $nets side {-1 1} {
+            set xt [expr {$x + $side * 0.25}]
+            set yt [expr {$y - $side * ($l / 2.0 + 0.24)}]
+            rect metal2 [expr {$xt - 0.2}] [expr {$yt - 0.15}] [expr {$xt + 0.2}] [expr {$yt + 0.15}]
+            tap $net $xt $yt
+        }
         set x [expr {$x + $ring}]
     }
     body vss [expr {$x - 0.07}] $y
