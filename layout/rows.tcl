@@ -24,18 +24,21 @@ proc device {name generator x y params} {
 # Every device terminal rises on its own Metal3 column into a channel of Metal4 tracks above
 # its row, and a net that leaves its channel runs on a Metal3 trunk right of the rows.
 # Fast nets sit nearest the rows, and complementary ones alternate with quiet ones to keep
-# the coupling between trunks low. Nets of one channel only need no trunk.
+# the coupling between trunks low. Nets of one channel only need no trunk, and a dot leaves a
+# trunk's place empty.
 proc trunks {nets right} {
     global trunks trunk span rows_right pitch taps centres stack
-    set trunks $nets
     set rows_right $right
     set pitch 0.8
     set index 0
     foreach net $nets {
-        set trunk($net) [expr {$rows_right + 1.0 + $pitch * $index}]
-        set span($net) {}
+        if {$net ne "."} {
+            set trunk($net) [expr {$rows_right + 1.0 + $pitch * $index}]
+            set span($net) {}
+        }
         incr index
     }
+    set trunks [lsearch -all -inline -not -exact $nets .]
     set taps {}
     set centres {}
     set stack -1000

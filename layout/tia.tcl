@@ -6,7 +6,7 @@ source layout/rows.tcl
 
 # TRUNKS
 # o1 and the outputs sit nearest the rows, with the Miller branch beside them.
-trunks {o1p vss o1n vdd outp tail outn nxp gc nxn cmi2 mxp inp mxn vcas inn gcb casp cref casn
+trunks {o1p . vss . o1n . vdd . outp . tail . outn . nxp gc nxn cmi2 mxp inp mxn vcas inn gcb casp cref casn
     ib fbp zcp fbn zcn} 20.5
 
 # INPUT PAIR
