@@ -36,9 +36,9 @@ $(DRAWN:%=build/layout/%.gds): | build/layout
 build/layout:
 	mkdir -p $@
 
-layout-png: doc/tia_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/tia_layout.png: build/layout/tia.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 signoff: layout
