@@ -7,7 +7,7 @@ source layout/rows.tcl
 # TRUNKS
 # o1 and the outputs sit nearest the rows, with the Miller branch beside them.
 trunks {o1p . vss . o1n . vdd . outp . tail . outn . nxp gc nxn cmi2 mxp inp mxn vcas inn gcb casp cref casn
-    ib swn fbp swp fbn shunt zcp zcn} 26
+    ib swn fbp . fbn swp shunt zcp zcn} 26
 
 # INPUT PAIR
 # common centroid over two rows: N P P N below P N N P
