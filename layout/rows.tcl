@@ -104,8 +104,10 @@ proc by_trunk {trunks a b} {
 }
 
 # MOS AND RESISTOR ROWS
-# Sizes give w per finger. Units of a row share their guard rings, so a row has one body
-# connection, at its right end.
+# Sizes give w per finger, and cover the share of each finger that carries contacts and Metal1
+# (100 unless given). At 25 the Metal1 beside each gate is a quarter as long, which cuts the
+# coupling between drain and source wiring; the silicided diffusion carries the rest. Units of a
+# row share their guard rings, so a row has one body connection, at its right end.
 proc mosrow {generator bottom units} {
     global row_top
     set well [expr {$generator eq "sg13_lv_pmos" ? 0.31 : 0.03}]
@@ -128,12 +130,14 @@ proc mosrow {generator bottom units} {
         set ring [expr {$half_width + 0.66}]
         set x [next_unit $last $w $x $ring $y $well]
         set last $w
+        set cover [expr {[dict exists $size cover] ? [dict get $size cover] : 100}]
         device $name $generator $x $y [list w $w l $l nf $nf guard 1 conn_gates 1 \
-            viasrc 0 viadrn 0 viagate 100 doports 0]
+            diffcov $cover viasrc 0 viadrn 0 viagate 100 doports 0]
 
-        # drain strap high, source strap low, both on Metal2
-        set yd [expr {$y + $w / 2.0 - 0.24}]
-        set ys [expr {$y - $w / 2.0 + 0.24}]
+        # drain strap high, source strap low, both on Metal2 at the ends of the contacts
+        set reach [expr {$w * $cover / 200.0 - 0.24}]
+        set yd [expr {$y + $reach}]
+        set ys [expr {$y - $reach}]
         foreach strap [list $yd $ys] {
             rect metal2 [expr {$x - $half_width - 0.35}] [expr {$strap - 0.1}] [expr {$x + $half_width + 0.35}] [expr {$strap + 0.1}]
         }

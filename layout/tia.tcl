@@ -11,7 +11,7 @@ trunks {o1p . vss . o1n . vdd . outp . tail . outn . nxp gc nxn cmi2 mxp inp mxn
 
 # INPUT PAIR
 # common centroid over two rows: N P P N below P N N P
-set pair {w 5 l 0.13 nf 5}     ;# XM1P, XM1N, four units each
+set pair {w 5 l 0.13 nf 5 cover 25}     ;# XM1P, XM1N, four units each
 set bottom 0.0
 foreach order {{N P P N} {P N N P}} first {0 2} {
     set units {}
@@ -27,7 +27,7 @@ foreach order {{N P P N} {P N N P}} first {0 2} {
 }
 
 # CASCODES
-set cascode {w 5 l 0.13 nf 5}  ;# XMCP, XMCN, two units each
+set cascode {w 5 l 0.13 nf 5 cover 25}  ;# XMCP, XMCN, two units each
 set reference {w 5 l 0.13 nf 1}    ;# XMB3
 mosrow sg13_lv_pmos $bottom [list \
     [list XMB3 $reference {cref cref vdd}] \
@@ -51,7 +51,7 @@ resrow $bottom [list \
 set bottom [channel $row_top]
 
 # FIRST-STAGE LOADS
-set load {w 4 l 0.13 nf 2}     ;# XM3P, XM3N, two units each
+set load {w 4 l 0.13 nf 2 cover 25}     ;# XM3P, XM3N, two units each
 mosrow sg13_lv_nmos $bottom [list \
     [list XM3P_0 $load {o1p cmi1 vss}] \
     [list XM3N_0 $load {o1n cmi1 vss}] \
@@ -61,7 +61,7 @@ set bottom [channel $row_top]
 
 # OUTPUT STAGE
 # common centroid over two rows: P N N P below N P P N
-set output {w 5 l 0.13 nf 6}   ;# XM2P, XM2N, four units each
+set output {w 5 l 0.13 nf 6 cover 25}   ;# XM2P, XM2N, four units each
 foreach order {{P N N P} {N P P N}} first {0 2} {
     set units {}
     set count(P) $first
@@ -87,8 +87,8 @@ resrow $bottom $units
 set bottom [channel $row_top]
 
 # BRANCH SWITCHES
-set branch_n {w 5 l 0.13 nf 12}    ;# XSXP, XSXN
-set branch_p {w 5 l 0.13 nf 24}    ;# XSXQ, XSXM
+set branch_n {w 5 l 0.13 nf 12 cover 25}   ;# XSXP, XSXN
+set branch_p {w 5 l 0.13 nf 24 cover 25}   ;# XSXQ, XSXM
 set inverter_n {w 1 l 0.13 nf 1}   ;# XMGN
 set inverter_p {w 2 l 0.13 nf 1}   ;# XMGP
 mosrow sg13_lv_nmos $bottom [list \
@@ -106,7 +106,7 @@ set bottom [channel $row_top]
 
 # OUTPUT LOADS
 # XM4 as a two by two common centroid
-set output_load {w 4 l 0.13 nf 6}  ;# XM4P, XM4N, two units each
+set output_load {w 4 l 0.13 nf 6 cover 25}  ;# XM4P, XM4N, two units each
 mosrow sg13_lv_pmos $bottom [list \
     [list XM4P_0 $output_load {outp cmi2 vdd}] \
     [list XM4N_0 $output_load {outn cmi2 vdd}]]
