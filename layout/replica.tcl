@@ -7,7 +7,7 @@ source layout/rows.tcl
 # TRUNKS
 # o1 and the outputs sit nearest the rows, with the Miller branch beside them.
 trunks {o1p . vss . o1n . vdd . outp . tail . outn . nxp gc nxn cmi2 mxp inp mxn vcas inn gcb casp cref casn
-    ib swn fbp . fbn swp shunt zcp zcn} 26
+    ib swn fbp . fbn swp shunt zcp zcn} 28
 
 # INPUT PAIR
 # common centroid over two rows: N P P N below P N N P
@@ -160,15 +160,24 @@ resrow $bottom [list \
     [list XRB_1 $bias_resistor {rb1 rb2}] \
     [list XRB_2 $bias_resistor {rb2 vcas}]]
 set bottom [channel $row_top]
-set bias {w 7.5 l 0.5 nf 10}   ;# XMB2, four units
-set mirror {w 4 l 0.5 nf 1}    ;# XMB0, XMB1
-foreach diode {XMB0 XMB1} nets {{ib ib vss} {vcas ib vss}} first {0 2} {
-    mosrow sg13_lv_nmos $bottom [list \
-        [list XMB2_$first $bias {tail ib vss}] \
-        [list $diode $mirror $nets] \
-        [list XMB2_[expr {$first + 1}] $bias {tail ib vss}]]
-    set bottom [channel $row_top]
-}
+# XMB2 keeps the fingers of the mirror, 75 of them in six units.
+set bias_long {w 4 l 0.5 nf 13}    ;# XMB2, three units
+set bias_short {w 4 l 0.5 nf 12}   ;# XMB2, three units
+set mirror {w 4 l 0.5 nf 1}        ;# XMB0, XMB1
+mosrow sg13_lv_nmos $bottom [list \
+    [list XMB2_0 $bias_long {tail ib vss}] \
+    [list XMB0 $mirror {ib ib vss}] \
+    [list XMB2_1 $bias_short {tail ib vss}]]
+set bottom [channel $row_top]
+mosrow sg13_lv_nmos $bottom [list \
+    [list XMB2_2 $bias_short {tail ib vss}] \
+    [list XMB1 $mirror {vcas ib vss}] \
+    [list XMB2_3 $bias_long {tail ib vss}]]
+set bottom [channel $row_top]
+mosrow sg13_lv_nmos $bottom [list \
+    [list XMB2_4 $bias_long {tail ib vss}] \
+    [list XMB2_5 $bias_short {tail ib vss}]]
+set bottom [channel $row_top]
 
 # CAPACITORS RIGHT OF THE TRUNKS
 # Each is stacked from the bottom and taken out at a row of its nets (0 is the first input pair row).
