@@ -9,6 +9,8 @@ source layout/rows.tcl
 trunks {o1p . vss . o1n . vdd . outp . tail . outn . nxp gc nxn cmi2 mxp inp mxn vcas inn gcb casp cref casn
     ib swn fbp . fbn swp shunt zcp zcn} 28
 
+set apart {o1p o1n outp outn inp inn fbp fbn swp swn}
+
 # INPUT PAIR
 # common centroid over two rows: N P P N below P N N P
 set pair {w 5 l 0.13 nf 5 cover 25}     ;# XM1P, XM1N, four units each

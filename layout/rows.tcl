@@ -57,7 +57,10 @@ proc reach {net y} {
     lappend span($net) $y
 }
 
-# draws the columns and tracks of the row below and returns the channel's top
+# Draws the columns and tracks of the row below and returns the channel's top. Two tracks of
+# the list apart never run side by side, as complementary nets couple twice into a differential
+# signal.
+set apart {}
 proc channel {bottom} {
     global taps trunk trunks pitch
     set order {}
@@ -67,7 +70,10 @@ proc channel {bottom} {
     }
     set order [lsort -command [list by_trunk $trunks] $order]
     set track 0
+    set last ""
     foreach net $order {
+        if {[lsearch $::apart $last] >= 0 && [lsearch $::apart $net] >= 0} {incr track}
+        set last $net
         set y [expr {$bottom + 0.3 + $pitch * $track}]
         set xs {}
         foreach entry $taps {
