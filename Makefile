@@ -22,11 +22,11 @@ pytest:
 # Magic writes rppd without EXTBlock, which the post step adds.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-DRAWN := tia
+DRAWN := tia replica
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/extblock.py
 	rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py $@
@@ -36,9 +36,9 @@ $(DRAWN:%=build/layout/%.gds): | build/layout
 build/layout:
 	mkdir -p $@
 
-layout-png: doc/tia_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/tia_layout.png: build/layout/tia.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 signoff: layout
