@@ -47,10 +47,11 @@ XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
 * GAIN CONTROL
 * With gc high the replica's nine-times feedback admittance shares the input node. A second
 * Miller branch, switched in with gc, lowers the amplifier's gain above the input node's own pole
-* by the factor that this admittance adds to the loop, and leaves the DC gain alone. Both
-* amplifiers carry the same branch, so the loop keeps its gc-off crossover and damping and the two
-* gains stay equal. The 20 kOhm keeper holds the branch at the first-stage level while it is
-* off, so that gc switches it in without a step.
+* and leaves the DC gain alone, so the gc-on loop keeps the gc-off loop gain and crossover. Both
+* amplifiers carry the same branch, which keeps their gains equal. Its capacitance sets the gc-on
+* group delay to the gc-off one at 100 MHz; the gc-on loop ends up better damped than the gc-off
+* one. The 20 kOhm keeper holds the branch at the first-stage level while it is off, so that gc
+* switches it in without a step.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
 XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice the NMOS
 XCXP outp mxp cap_cmim w=35u l=35u ; 1.85 pF, sets the gc-on delay to the gc-off one

@@ -1,0 +1,21 @@
+Front end with gain control on: differential offset at the output select
+
+* FRONT END AND ITS LOAD
+.include $ROOT/benches/tia_frontend.sp
+
+Vdd vdd 0 {vdd}
+Vgc_on gc_on 0 {vdd}
+Xon pd outp outn routp routn selp seln gc_on vdd frontend
+Ipd 0 pd 0
+
+.control
+op
+let offset = v(selp) - v(seln)
+let offset_gc_on_mv = abs(offset)*1000
+let replica_cm_v = (v(routp) + v(routn))/2
+let tia_offset_mv = (v(outp) - v(outn))*1000
+echo "offset_gc_on_mv = $&offset_gc_on_mv"
+echo "tia_offset_gc_on_mv = $&tia_offset_mv"
+echo "replica_cm_v = $&replica_cm_v"
+.endc
+.end
