@@ -6,15 +6,16 @@ XMIP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice th
 
 * TIA GATES, ON WITH GC LOW
 * Both gates carry the CR current in their own setting, so they are drawn alike. At the outputs'
-* common mode (0.47 V at ss_cold) the NMOS half carries most of the conductance.
-XTNP inp gcb outp vss sg13_lv_nmos w=128u l=0.13u ng=32 ; NMOS half
-XTPP inp gc outp vdd sg13_lv_pmos w=128u l=0.13u ng=32 ; PMOS half, helps above mid-supply
-XTNN inn gcb outn vss sg13_lv_nmos w=128u l=0.13u ng=32 ; as XTNP
-XTPN inn gc outn vdd sg13_lv_pmos w=128u l=0.13u ng=32 ; as XTPP
+* common mode (0.49 V at ss_cold) the NMOS half carries most of the conductance, and a few
+* millivolts between the two amplifiers' common modes move the on-resistance by a few percent.
+XTNP inp gcb outp vss sg13_lv_nmos w=64u l=0.13u ng=16 ; 96 Ohm with the PMOS at tt; wider gates load the TIA output and cost gc-off phase margin
+XTPP inp gc outp vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; PMOS half, helps above mid-supply
+XTNN inn gcb outn vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XTNP
+XTPN inn gc outn vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
 
 * REPLICA GATES, ON WITH GC HIGH
-XRNP rinp gc outp vss sg13_lv_nmos w=128u l=0.13u ng=32 ; as XTNP
-XRPP rinp gcb outp vdd sg13_lv_pmos w=128u l=0.13u ng=32 ; as XTPP
-XRNN rinn gc outn vss sg13_lv_nmos w=128u l=0.13u ng=32 ; as XTNP
-XRPN rinn gcb outn vdd sg13_lv_pmos w=128u l=0.13u ng=32 ; as XTPP
+XRNP rinp gc outp vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XTNP
+XRPP rinp gcb outp vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
+XRNN rinn gc outn vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XTNP
+XRPN rinn gcb outn vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
 .ends
