@@ -8,7 +8,7 @@ XMIP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice th
 * Both gates carry the CR current in their own setting, so they are drawn alike. At the outputs'
 * common mode (0.49 V at ss_cold) the NMOS half carries most of the conductance, and a few
 * millivolts between the two amplifiers' common modes move the on-resistance by a few percent.
-XTNP inp gcb outp vss sg13_lv_nmos w=64u l=0.13u ng=16 ; 96 Ohm with the PMOS at tt; wider gates load the TIA output and cost gc-off phase margin
+XTNP inp gcb outp vss sg13_lv_nmos w=64u l=0.13u ng=16 ; 96 Ohm with the PMOS at tt, as wider gates cost the TIA its gc-off margin at ff_cold
 XTPP inp gc outp vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; PMOS half, helps above mid-supply
 XTNN inn gcb outn vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XTNP
 XTPN inn gc outn vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
