@@ -10,7 +10,7 @@ Vgc_off gc_off 0 0
 Vlight light 0 1
 Vlightshape lightshape 0 pwl(0 0 2n 0 2.5n 0.5 3.5n 0.5 4n 0 8n 0 8.5n 2 9.5n 2 10n 0)
 Bpd 0 pd i=1u*v(lightshape)*v(light)
-Xfrontend pd outp outn gc_off vdd frontend
+Xfrontend pd outp outn routp routn selp seln gc_off vdd frontend
 
 * TIA-LIKE PULSE
 * Trapezoid of 0.5 ns edges and 1.5 ns FWHM at 1 ns through two real poles at 480 MHz, 310 MHz
