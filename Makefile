@@ -9,7 +9,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole chain at one corner: stop times, walk and arming margin
-chain: setup
+chain: setup layout
 	signoff sim signoff/odiris.toml chain --corner $(CORNER)
 	@cat build/signoff/odiris.sim.chain/spec/chain/$(CORNER)/post.log
 
@@ -48,7 +48,7 @@ signoff: layout
 	done
 
 # one bench at one corner, for example make bench BENCH=tia_ac
-bench:
+bench: layout
 	signoff sim signoff/odiris.toml $(BENCH) --corner $(CORNER)
 
 stimulus:
