@@ -55,5 +55,5 @@ stimulus:
 	$(PYTHON) -m odiris.chain_cases > benches/chain_stimulus.sp
 
 # the chain again with every time step halved; the walk must move by less than 2 ps
-step-check: setup
+step-check: setup layout
 	$(PYTHON) -m odiris.step_check
