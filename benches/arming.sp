@@ -1,4 +1,4 @@
-Arming comparator: static threshold, coupling time constant, delay at 8 mV, rejection at 2 mV and input capacitance
+Arming comparator: static threshold, coupling time constants, delay at 8 mV, rejection at 2 mV and input capacitance
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -17,6 +17,7 @@ XMcm cm cm cm_supply cm_supply sg13_lv_pmos w=10u l=0.13u ng=2
 * Altered between the runs below: amplitude, compensation time constant, pulse or step.
 Vamp amp 0 0
 Vtau tau 0 1
+Vtau2 tau2 0 1
 Vpulse pulse_on 0 0
 Vstep step_on 0 0
 
@@ -31,8 +32,9 @@ Rpole2 pole1b pole2 1k
 Cpole2 pole2 0 0.256p
 
 * STEP WITH HIGH-PASS COMPENSATION
-* Step of 0.5 ns rise at 20 ns plus a ramp of amplitude/tau, so the coupled gates see a flat step.
-Bstep stepwave 0 v='min(1,max(0,(time-20n)/0.5n)) + (time<20n ? 0 : (time<20.5n ? (time-20n)*(time-20n)/1n : time-20.25n))/v(tau)'
+* Step of 0.5 ns rise at 20 ns plus its first integral over tau and tau2 and its second integral
+* over their product, so that the gates behind both couplings see a flat step.
+Bstep stepwave 0 v='min(1,max(0,(time-20n)/0.5n)) + (time<20n ? 0 : (time<20.5n ? (time-20n)*(time-20n)/1n : time-20.25n))*(1/v(tau) + 1/v(tau2)) + (time<20n ? 0 : (time<20.5n ? (time-20n)*(time-20n)*(time-20n)/3n : 0.5n*0.5n*0.5n/3n + ((time-20.25n)*(time-20.25n) - 0.0625n*1n)/2))/(v(tau)*v(tau2))'
 
 * DIFFERENTIAL SOURCE, 100 OHM EACH SIDE
 * The AC sources drive the two sides in antiphase for the input capacitance.
@@ -48,7 +50,7 @@ Cout out 0 10f
 
 .control
 set errors = 0
-save v(out) v(xdut.gp) v(xdut.gn) i(vdd) i(vip) v(inp)
+save v(out) v(xdut.gp) v(xdut.gn) v(xdut.hp) v(xdut.hn) i(vdd) i(vip) v(inp)
 
 * INPUT CAPACITANCE
 * Admittance into inp at 300 MHz with both sides driven in antiphase.
@@ -61,12 +63,15 @@ else
   set errors = 1
 end
 
-* COUPLING TIME CONSTANT
-* A step of -10 mV at 20 ns keeps out low, and the step at the coupled gates then decays with
-* the coupling time constant. Events here and below are read from resampled vectors rather than
-* with meas, so that only the figures are printed.
+* COUPLING TIME CONSTANTS
+* A step of -10 mV at 20 ns keeps out low, and the step at the gates behind the first coupling
+* then decays with its time constant. The same step compensated for that coupling leaves a flat
+* step at the first gates, and the second gates decay with the second time constant. Events here
+* and below are read from resampled vectors rather than with meas, so that only the figures are
+* printed.
 alter vamp dc = -10m
 alter vtau dc = 1
+alter vtau2 dc = 1
 alter vstep dc = 1
 tran 50p 80n
 linearize
@@ -83,10 +88,28 @@ else
   echo "error: coupling time constant not found"
   set errors = 1
 end
+let idle_ua = -i(vdd)[380]*1e6
+set idle_ua = "$&idle_ua"
+
+alter vtau dc = $tau_s
+tran 50p 80n
+linearize
+let gates = v(xdut.hp) - v(xdut.hn)
+let settled = gates[380]
+let step1 = gates[600] - settled
+let step2 = gates[1200] - settled
+let tau2_s = 30n/ln(step1/step2)
+set tau2_s = "$&tau2_s"
+let tau2_ns = tau2_s*1e9
+if tau2_ns > 1
+  echo "tau2_ns = $&tau2_ns"
+else
+  echo "error: second coupling time constant not found"
+  set errors = 1
+end
 
 * IDLE CURRENT
-let idle_ua = -i(vdd)[380]*1e6
-echo "note: idle supply current $&idle_ua uA, with the 50 uA fed to ib"
+echo "note: idle supply current $idle_ua uA, with the 50 uA fed to ib"
 
 * DELAY AT 8 MV
 * From the start of the photodiode trapezoid (20 ns) to out rising through half the supply.
@@ -131,6 +154,7 @@ end
 alter vpulse dc = 0
 alter vstep dc = 1
 alter vtau dc = $tau_s
+alter vtau2 dc = $tau2_s
 set low = 0
 set high = 10m
 repeat 12

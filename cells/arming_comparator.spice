@@ -9,8 +9,8 @@ XMB2 pbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 10 uA a micron of width f
 * Pseudo-differential, with the sources at vdd and the gates on the TIA outputs. The inputs have
 * the length of the TIA input pair, so they run at its current density (about 100 uA each) at
 * every corner. Their offset and the TIA's own are removed by the first coupling.
-XMAP ap inp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; about 20 fF on each TIA output
-XMAN an inn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; as XMAP
+XMAP ap inp vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 ; about 22 fF on each TIA output with the Miller part
+XMAN an inn vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 ; as XMAP
 XMDP ap ap vss vss sg13_lv_nmos w=0.8u l=0.2u ng=1 ; gain 2.9 from the device ratio
 XMDN an an vss vss sg13_lv_nmos w=0.8u l=0.2u ng=1 ; as XMDP
 XMXP ap an vss vss sg13_lv_nmos w=0.25u l=0.2u ng=1 ; a third of the diode, kept small for linearity with 100 mV of TIA offset
@@ -26,8 +26,8 @@ XCL level vss cap_cmim w=20u l=20u ; 0.6 pF, filters the level
 * FIRST COUPLING
 XCP gp ap cap_cmim w=8u l=8u ; 0.1 pF
 XCN gn an cap_cmim w=8u l=8u ; 0.1 pF, as XCP
-XRCP gp upper vss rppd w=0.5u l=540u b=0 ; 275 kOhm
-XRCN gn upper vss rppd w=0.5u l=540u b=0 ; 275 kOhm, as XRCP
+XRCP gp upper vss rppd w=0.5u l=450u b=0 ; 230 kOhm
+XRCN gn upper vss rppd w=0.5u l=450u b=0 ; 230 kOhm, as XRCP
 
 * GAIN AHEAD OF THE THRESHOLD
 * Two small resistor-loaded NMOS pairs. Their offsets are removed by the second coupling, so
@@ -55,8 +55,8 @@ XRBN ln arm_th vss rppd w=0.5u l=157u b=0 ; 80 kOhm, threshold ratio, matches XR
 * SECOND COUPLING
 XCP2 hp a2p cap_cmim w=10u l=10u ; 0.15 pF
 XCN2 hn a2n cap_cmim w=10u l=10u ; 0.15 pF, as XCP2
-XRCP2 hp lp vss rppd w=0.5u l=400u b=0 ; 200 kOhm
-XRCN2 hn ln vss rppd w=0.5u l=400u b=0 ; 200 kOhm, as XRCP2
+XRCP2 hp lp vss rppd w=0.5u l=240u b=0 ; 120 kOhm
+XRCN2 hn ln vss rppd w=0.5u l=240u b=0 ; 120 kOhm, as XRCP2
 
 * FIRST DECISION STAGE
 * 6 um2 a side in four instances against the length mismatch, behind a gain of about 20.
