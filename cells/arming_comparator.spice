@@ -72,11 +72,20 @@ XM1N3 d1n hn s1 vdd sg13_lv_pmos w=4u l=0.35u ng=1 ; one of four
 XR1P d1p vss vss rppd w=1u l=28u b=0 ; 7 kOhm
 XR1N d1n vss vss rppd w=1u l=28u b=0 ; 7 kOhm, as XR1P
 
+* SECOND DECISION STAGE
+XMT2 s2 pbias vdd vdd sg13_lv_pmos w=6u l=1u ng=2 ; 60 uA
+XM2P0 d2n d1p s2 vdd sg13_lv_pmos w=4u l=0.25u ng=1 ; two instances a side against the length mismatch
+XM2P1 d2n d1p s2 vdd sg13_lv_pmos w=4u l=0.25u ng=1 ; one of two, as XM2P0
+XM2N0 d2p d1n s2 vdd sg13_lv_pmos w=4u l=0.25u ng=1 ; one of two, as XM2P0
+XM2N1 d2p d1n s2 vdd sg13_lv_pmos w=4u l=0.25u ng=1 ; one of two, as XM2P0
+XR2P d2p vss vss rppd w=1u l=36u b=0 ; 9 kOhm
+XR2N d2n vss vss rppd w=1u l=36u b=0 ; 9 kOhm, as XR2P
+
 * DIFFERENTIAL TO SINGLE-ENDED
 * Diode loads keep m5 and d5 at low impedance, so only d6 swings when a pulse comes.
 XMT5 s5 pbias vdd vdd sg13_lv_pmos w=6u l=1u ng=2 ; 60 uA
-XM5P m5 d1n s5 vdd sg13_lv_pmos w=4u l=0.25u ng=2 ; input pair
-XM5N d5 d1p s5 vdd sg13_lv_pmos w=4u l=0.25u ng=2 ; input pair, as XM5P
+XM5P m5 d2n s5 vdd sg13_lv_pmos w=4u l=0.25u ng=2 ; input pair
+XM5N d5 d2p s5 vdd sg13_lv_pmos w=4u l=0.25u ng=2 ; input pair, as XM5P
 XMM5 m5 m5 vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; diode load
 XMD5 d5 d5 vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; diode load, as XMM5
 
