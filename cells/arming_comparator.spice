@@ -49,8 +49,8 @@ XRAN2 vdd a2n vss rppd w=1u l=24u b=0 ; 6 kOhm, as XRAP2
 * refers to V(arm_th)/50 at the TIA outputs.
 XRSP lp level vss rppd w=0.5u l=35u b=0 ; 18 kOhm
 XRSN ln level vss rppd w=0.5u l=35u b=0 ; 18 kOhm, as XRSP
-XRBP lp vss vss rppd w=0.5u l=187u b=0 ; 95 kOhm
-XRBN ln arm_th vss rppd w=0.5u l=157u b=0 ; 80 kOhm, threshold ratio, matches XRBP, lifts ln against the pulse
+XRBP lp vss vss rppd w=0.5u l=161u b=0 ; 82 kOhm
+XRBN ln arm_th vss rppd w=0.5u l=131u b=0 ; 67 kOhm, threshold ratio, matches XRBP, lifts ln against the pulse
 
 * SECOND COUPLING
 XCP2 hp a2p cap_cmim w=10u l=10u ; 0.15 pF
