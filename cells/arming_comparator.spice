@@ -30,8 +30,10 @@ XRCP gp upper vss rppd w=0.5u l=450u b=0 ; 230 kOhm
 XRCN gn upper vss rppd w=0.5u l=450u b=0 ; 230 kOhm, as XRCP
 
 * GAIN AHEAD OF THE THRESHOLD
-* Two small resistor-loaded NMOS pairs. Their offsets are removed by the second coupling, so
-* they are sized for speed alone.
+* The threshold sits at the second coupling, behind a gain of about 9 from the TIA outputs, so
+* the offsets of the decision stages divide by it. These two small pairs are sized for speed
+* alone, as the second coupling removes their own offsets. A slow offset servo was not used
+* because any DC it nulls ahead of its sensing point includes the threshold.
 XMTA sa ib vss vss sg13_lv_nmos w=12u l=1u ng=3 ; 60 uA
 XMAP1 a1p gp sa vss sg13_lv_nmos w=3u l=0.13u ng=2 ; pair of the first gain stage
 XMAN1 a1n gn sa vss sg13_lv_nmos w=3u l=0.13u ng=2 ; as XMAP1
@@ -45,12 +47,13 @@ XRAP2 vdd a2p vss rppd w=1u l=24u b=0 ; 6 kOhm
 XRAN2 vdd a2n vss rppd w=1u l=24u b=0 ; 6 kOhm, as XRAP2
 
 * THRESHOLD
-* lp and ln differ by a fixed fraction of V(arm_th) around the level, which the ratio gain
-* refers to V(arm_th)/50 at the TIA outputs.
+* ln rises by a fixed fraction of V(arm_th) above lp, which the gain ahead refers to V(arm_th)/50
+* at the TIA outputs for pulses of 1.5 ns. XRBP is 15 kOhm longer than XRBN, so lp sits about
+* 5 mV higher and cancels the extra drive that the decision stages need within a short pulse.
 XRSP lp level vss rppd w=0.5u l=35u b=0 ; 18 kOhm
 XRSN ln level vss rppd w=0.5u l=35u b=0 ; 18 kOhm, as XRSP
-XRBP lp vss vss rppd w=0.5u l=161u b=0 ; 82 kOhm
-XRBN ln arm_th vss rppd w=0.5u l=131u b=0 ; 67 kOhm, threshold ratio, matches XRBP, lifts ln against the pulse
+XRBP lp vss vss rppd w=0.5u l=188u b=0 ; 96 kOhm
+XRBN ln arm_th vss rppd w=0.5u l=159u b=0 ; 81 kOhm, sets the threshold ratio with XRSN
 
 * SECOND COUPLING
 XCP2 hp a2p cap_cmim w=10u l=10u ; 0.15 pF
@@ -59,7 +62,7 @@ XRCP2 hp lp vss rppd w=0.5u l=240u b=0 ; 120 kOhm
 XRCN2 hn ln vss rppd w=0.5u l=240u b=0 ; 120 kOhm, as XRCP2
 
 * FIRST DECISION STAGE
-* 6 um2 a side in four instances against the length mismatch, behind a gain of about 20.
+* 5.6 um2 a side in four instances against the length mismatch.
 XMT1 s1 pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 80 uA
 XM1P0 d1p hp s1 vdd sg13_lv_pmos w=4u l=0.35u ng=1 ; one of four
 XM1P1 d1p hp s1 vdd sg13_lv_pmos w=4u l=0.35u ng=1 ; one of four
@@ -82,20 +85,22 @@ XR2P d2p vss vss rppd w=1u l=36u b=0 ; 9 kOhm
 XR2N d2n vss vss rppd w=1u l=36u b=0 ; 9 kOhm, as XR2P
 
 * DIFFERENTIAL TO SINGLE-ENDED
-* Diode loads keep m5 and d5 at low impedance, so only d6 swings when a pulse comes.
+* Diode loads keep m5 and d5 at low impedance, so only d6 swings when a pulse comes. The
+* diodes and their copies below are longer than speed alone would allow, since their current
+* mismatch set most of the offset.
 XMT5 s5 pbias vdd vdd sg13_lv_pmos w=6u l=1u ng=2 ; 60 uA
-XM5P m5 d2n s5 vdd sg13_lv_pmos w=4u l=0.25u ng=2 ; input pair
-XM5N d5 d2p s5 vdd sg13_lv_pmos w=4u l=0.25u ng=2 ; input pair, as XM5P
-XMM5 m5 m5 vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; diode load
-XMD5 d5 d5 vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; diode load, as XMM5
+XM5P m5 d2n s5 vdd sg13_lv_pmos w=8u l=0.25u ng=4 ; input pair
+XM5N d5 d2p s5 vdd sg13_lv_pmos w=8u l=0.25u ng=4 ; input pair, as XM5P
+XMM5 m5 m5 vss vss sg13_lv_nmos w=3u l=0.3u ng=1 ; diode load
+XMD5 d5 d5 vss vss sg13_lv_nmos w=3u l=0.3u ng=1 ; diode load, as XMM5
 
 * OUTPUT
 * d6 compares a copy of the d5 current with a copy of the m5 current, so it trips at the
 * balance of the stage above.
-XMD6 d6 d5 vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; copy of the d5 current
-XMC6 c6 m5 vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; copy of the m5 current
-XMP6 c6 c6 vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ; PMOS mirror diode
-XMU6 d6 c6 vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ; pull-up, as XMP6
+XMD6 d6 d5 vss vss sg13_lv_nmos w=3u l=0.3u ng=1 ; copy of the d5 current
+XMC6 c6 m5 vss vss sg13_lv_nmos w=3u l=0.3u ng=1 ; copy of the m5 current
+XMP6 c6 c6 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 ; PMOS mirror diode
+XMU6 d6 c6 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 ; pull-up, as XMP6
 XMOP out d6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; output inverter
 XMON out d6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak NMOS, trips high on the falling d6
 .ends
