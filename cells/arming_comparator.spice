@@ -7,7 +7,7 @@ XMB2 pbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 10 uA a micron of width f
 
 * PREAMP
 * Pseudo-differential, with the sources at vdd and the gates on the TIA outputs. The inputs have
-* the length of the TIA input pair, so they run at its current density (about 100 uA each) at
+* the length of the TIA input pair, so they run at its current density (about 90 uA each) at
 * every corner. Their offset and the TIA's own are removed by the first coupling.
 XMAP ap inp vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 ; about 22 fF on each TIA output with the Miller part
 XMAN an inn vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 ; as XMAP
