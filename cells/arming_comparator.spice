@@ -48,12 +48,12 @@ XRAN2 vdd a2n vss rppd w=1u l=24u b=0 ; 6 kOhm, as XRAP2
 
 * THRESHOLD
 * ln rises by a fixed fraction of V(arm_th) above lp, which the gain ahead refers to V(arm_th)/50
-* at the TIA outputs for pulses of 1.5 ns. XRBP is 15 kOhm longer than XRBN, so lp sits about
-* 5 mV higher and cancels the extra drive that the decision stages need within a short pulse.
+* at the TIA outputs for pulses of 1.5 ns. XRBP is 20 kOhm longer than XRBN, so lp sits about
+* 7 mV higher and cancels the extra drive that the decision stages need within a short pulse.
 XRSP lp level vss rppd w=0.5u l=35u b=0 ; 18 kOhm
 XRSN ln level vss rppd w=0.5u l=35u b=0 ; 18 kOhm, as XRSP
-XRBP lp vss vss rppd w=0.5u l=188u b=0 ; 96 kOhm
-XRBN ln arm_th vss rppd w=0.5u l=159u b=0 ; 81 kOhm, sets the threshold ratio with XRSN
+XRBP lp vss vss rppd w=0.5u l=192u b=0 ; 98 kOhm
+XRBN ln arm_th vss rppd w=0.5u l=153u b=0 ; 78 kOhm, sets the threshold ratio with XRSN
 
 * SECOND COUPLING
 XCP2 hp a2p cap_cmim w=10u l=10u ; 0.15 pF
