@@ -46,6 +46,35 @@ or extracted layout).
   159 ps.** Inverted: 24 fF of the 84 fF is switched in only while gc is low.
 - **Equaliser switches of 120 um made the delay swing by 80 ps at ss_hot.** Kept at 60 um.
 
+- **Gain control with two amplifiers on one node (schematic).** Each amplifier held the shared
+  input at its own virtual ground, so the TIA output carried about A times the difference of
+  their noise: 1.7 to 2.3 uA referred to the input. The output select now reads the replica with
+  gain control on. The gc-on noise fell to 436 to 552 nA (525 at tt), still over 500 nA at three
+  corners (first attempt; ranked at tt: the replica's input pair 31% of the power, over half of
+  it 1/f, its first-stage NMOS loads 21%, its feedback 10%, the select 5 to 10%, the TIA's input
+  pair 7%).
+- **A shunt RC at the first-stage output (up to 5.4 pF) did not slow the gc-on loop (schematic).**
+  Above the dominant pole the Miller capacitance sets that node's impedance, so the gc-on
+  crossover stayed at 670 to 740 MHz. Replaced by a second Miller branch switched in with gc.
+- **Miller branch through an 8 um gate and about 1 kOhm (schematic).** The branch turned resistive
+  above about 200 MHz, giving 370 to 420 ps of gc-on delay against 740. Now a 120/60 um gate and
+  about 100 Ohm.
+- **Select mismatch of 8.5% at tt (schematic).** The replica's PMOS loads ran at a higher current
+  density, so its output sat 17 mV below the TIA's. Sized to the TIA's density it is 0.9% at tt,
+  and 6.8 and 8.4% at ss_hot and ss_cold, where the NMOS half of each gate carries most of the
+  conductance.
+- **Share 0.883 at ss_cold (schematic).** The 40/80 um feedback switch spread too much within the
+  444 Ohm. An 80/160 um switch with 400 Ohm of rppd gives 0.893.
+- **Doubled select gates, reverted (schematic).** 128 um gates lowered the gc-on noise only from
+  525 to 516 nA, raised the walk at tt from 116.9 to 149.0 ps and took the gc-off margin at
+  ff_cold to 52.6 deg.
+- **Longer first-stage NMOS loads, reverted (schematic).** 32/0.26 um loads, tried against 1/f
+  noise, dropped the first-stage output from 0.68 to 0.27 V.
+- **24 fF gc-off Cf with a 2.4 pF branch, not kept (schematic).** The delay difference was -2 ps at
+  tt and -49 ps at ss_hot, but the ss_hot bandwidth fell to 265 MHz.
+- **A size written `w={x}u` was read in metres.** The replica drew 0.63 A in a scratch run. Sizes
+  computed from parameters are written `{x*1e-6}`.
+
 ## Shaper and timing comparator
 
 - **Shaper gain of -82 dB in AC.** The calibration series switches had their gates swapped and
@@ -111,6 +140,28 @@ or extracted layout).
   point singular, and gmin stepping then converges. Scaling the divider cleared it for two front
   ends but not for three.
 
+- **Diode-loaded gain pairs of opposite type had a gain of 0.9 at ss_hot (schematic).** The NMOS
+  diode held the PMOS drains 0.12 V below their sources, out of saturation. Replaced by
+  resistor-loaded NMOS pairs.
+- **Resistor-loaded PMOS gain pairs gave gains of only 2.4 and 1.7 at 250 to 340 MHz.** Body effect
+  and low gm per current. Replaced by NMOS pairs.
+- **Input capacitance rose to 24.9 fF.** A lighter first coupling made the preamp faster and raised
+  its Miller part. Input devices narrowed from 10 to 9 um.
+- **A beta-multiplier bias held the DC gain but not the pulse gain (+-15 to 19%).** The bandwidth
+  follows the rppd corner, and the bias drew 716 uA at ff_cold. Dropped for tails mirrored from
+  `ib`.
+- **A mirror-loaded converter idled with d5 near ground, costing 1.6 mV of extra drive.** Diode
+  loads with a current comparator at d6 cut it to about 0.5 mV, which the threshold network
+  subtracts.
+- **Arming offset of 0.75 mV sigma with the converter right after the first decision stage.** A
+  second resistor-loaded stage brought it to 0.42 mV, and 3/0.3 um converter diodes to 0.25 mV.
+  Larger devices raised the pulsed threshold by 8 to 65% for little offset and were not kept.
+- **The second coupling came out at 52 ns.** The large rppd adds capacitance. 120 kOhm gives 27
+  to 37 ns.
+- **Arming tracking, second attempt (schematic).** Within 15% at every corner without mismatch
+  (7.1 to 11.8%), but over it in 1 of 10 samples at tt (25.4%) and 3 of 10 at ss_hot (21.4%):
+  0.25 mV sigma of offset and a +-10% corner spread of the pulse gain ahead of the threshold.
+
 ## Layout
 
 - **Devices offset from their places.** The first TIA script divided Magic's `box values` by 200
@@ -129,6 +180,23 @@ or extracted layout).
   these to 77 to 88 fF and 95 fF and the delay difference to -47 ps, still enough to take the
   walk at tt from 114.3 to 152.9 ps. The gain-control equalisation must be set on the extracted
   view.
+
+- **The kit's cap_cmim generator draws no side over 30 um.** The 35 x 35 um Miller-branch
+  capacitors came out 30 x 30 um and LVS lost their top plates. Each is two 30 x 20.42 um halves.
+- **V2.c1 on narrow resistor heads.** The 0.5 um keeper heads gave Via2 no Metal2 end cap. Every
+  resistor tap gets a 0.4 x 0.3 um Metal2 pad.
+- **The disabled replica slowed the gc-off path (extracted).** Its off feedback switch kept 36 fF
+  of drain-source finger wiring between its output and the switch node, which hangs on `pd`
+  through the 0.54 pF Cf, and the disabled replica's open-loop gain multiplied it. With only the
+  replica extracted the gc-off delay went from 744 to 895 ps. Contacting a quarter of each finger
+  cut the coupling to 12 fF, and the delay difference from -283 to -145 ps.
+- **Replica tail mirror drawn with 7.5 um fingers (4 um in the schematic).** The tail current moved
+  and the select mismatch went from +0.9 to -4.0%. Redrawn as 4 um fingers.
+- **Adjacent tracks of complementary nets.** outp and outn ran side by side in several channels.
+  Such nets now always have a track between them, which took outp-outn from 17.7 to 9.7 fF in the
+  replica.
+- **Magic exits 0 after a Tcl error in a layout script.** The build still fails, because the post
+  step then finds no GDS; the Magic log in `build/layout/` gives the cause.
 
 ## Chain
 
