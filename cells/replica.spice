@@ -51,6 +51,14 @@ XRFN fbn swp vss rppd w=2u l=2.8u b=0 ; as XRFP
 XCFP fbp swn cap_cmim w=18.9u l=18.9u ; 0.54 pF, nine times the TIA's Cf
 XCFN fbn swp cap_cmim w=18.9u l=18.9u ; as XCFP
 
+* OFF-SWITCH COUPLING
+* The open switch still couples its output to the switch node through about 12 fF of
+* drain-source wiring, which the disabled replica's open-loop gain multiplies onto the input
+* through XCF. A capacitor of about that size from the opposite output cancels it. A dummy
+* switch would match the wiring better, but its junctions on the switch node load the input.
+XCSP swn outp cap_cmim w=2u l=5u ; 15 fF, the kit's narrowest cmim at this height
+XCSN swp outn cap_cmim w=2u l=5u ; as XCSP
+
 * DISABLED LOAD
 * With gc low a differential load of about 2 x 444 Ohm replaces the feedback, so the open-loop
 * gain stays near its closed-loop value and the output stays linear with the TIA's input error.
@@ -60,8 +68,8 @@ XRSH shunt outn vss rppd w=1u l=3u b=0 ; 841 Ohm plus switch, near 2 x 444
 
 * GAIN CONTROL
 * The TIA's switched Miller branch.
-XCXP outp mxp cap_cmim w=35u l=35u ; 1.85 pF, sets the gc-on delay to the gc-off one
-XCXN outn mxn cap_cmim w=35u l=35u ; as XCXP
+XCXP outp mxp cap_cmim w=35u l=39.9u ; 2.1 pF, sets the gc-on delay to the gc-off one on the extracted layout
+XCXN outn mxn cap_cmim w=35u l=39.9u ; as XCXP
 XSXP mxp gc nxp vss sg13_lv_nmos w=60u l=0.13u ng=12 ; NMOS half of the branch switch
 XSXQ mxp gcb nxp vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; PMOS half, which carries it at the first-stage level
 XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP

@@ -7,9 +7,9 @@ source layout/rows.tcl
 # TRUNKS
 # o1 and the outputs sit nearest the rows, with the Miller branch beside them.
 trunks {o1p . vss . o1n . vdd . outp . tail . outn . nxp gc nxn cmi2 mxp inp mxn vcas inn gcb casp cref casn
-    ib swn fbp . fbn swp shunt zcp zcn} 28
+    ib swn fbp . fbn swp . zcp zcn . shunt} 28
 
-set apart {o1p o1n outp outn inp inn fbp fbn swp swn}
+set apart {o1p o1n outp outn inp inn fbp fbn swp swn shunt}
 
 # INPUT PAIR
 # common centroid over two rows: N P P N below P N N P
@@ -184,8 +184,9 @@ set bottom [channel $row_top]
 # CAPACITORS RIGHT OF THE TRUNKS
 # Each is stacked from the bottom and taken out at a row of its nets (0 is the first input pair row).
 set miller 10.0                ;# XCCP, XCCN
-set branch {30 20.42}          ;# XCXP, XCXN, two halves each
+set branch {30 23.3}          ;# XCXP, XCXN, two halves each
 set feedback_cap 18.9          ;# XCFP, XCFN
+set canceller {2 5}          ;# XCSP, XCSN
 set left [expr {$trunk([lindex $trunks end]) + 2.2}]
 foreach {name size row top_plate bottom_plate} [list \
         XCCP $miller 2 outp zcp \
@@ -194,6 +195,8 @@ foreach {name size row top_plate bottom_plate} [list \
         XCXN_0 $branch 7 outn mxn \
         XCXN_1 $branch 9 outn mxn \
         XCXP_1 $branch 11 outp mxp \
+        XCSP $canceller 13 swn outp \
+        XCSN $canceller 14 swp outn \
         XCFP $feedback_cap 15 fbp swn \
         XCFN $feedback_cap 17 fbn swp] {
     sidecap $name $size $left $row $top_plate $bottom_plate
