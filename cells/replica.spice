@@ -25,8 +25,8 @@ XR1N o1n cmo1 vss rppd w=1u l=2.9u b=0 ; 815 Ohm, as XR1P
 * input, and its loaded gain matches the TIA's.
 XM2P outp o1p tail vss sg13_lv_nmos w=96u l=0.13u ng=19 ; 1.4 mA a side, for the 444 Ohm, the select and the CR
 XM2N outn o1n tail vss sg13_lv_nmos w=96u l=0.13u ng=19 ; as XM2P
-XM4P outp cmi2 vdd vdd sg13_lv_pmos w=130u l=0.13u ng=26 ; the TIA's current density, so both outputs sit at one common mode
-XM4N outn cmi2 vdd vdd sg13_lv_pmos w=130u l=0.13u ng=26 ; as XM4P
+XM4P outp cmi2 vdd vdd sg13_lv_pmos w=124.8u l=0.13u ng=26 ; sets the output common mode to the TIA's, so the select's gates match
+XM4N outn cmi2 vdd vdd sg13_lv_pmos w=124.8u l=0.13u ng=26 ; as XM4P
 XR2P outp cmo2 vss rppd w=1u l=9.5u b=0 ; 2.5 kOhm, sets the loaded gain to the TIA's
 XR2N outn cmo2 vss rppd w=1u l=9.5u b=0 ; as XR2P
 
@@ -68,8 +68,8 @@ XRSH shunt outn vss rppd w=1u l=3u b=0 ; 841 Ohm plus switch, near 2 x 444
 
 * GAIN CONTROL
 * The TIA's switched Miller branch.
-XCXP outp mxp cap_cmim w=35u l=39.9u ; 2.1 pF, sets the gc-on delay to the gc-off one on the extracted layout
-XCXN outn mxn cap_cmim w=35u l=39.9u ; as XCXP
+XCXP outp mxp cap_cmim w=35u l=40.7u ; 2.14 pF, sets the gc-on delay to the gc-off one on the extracted layout
+XCXN outn mxn cap_cmim w=35u l=40.7u ; as XCXP
 XSXP mxp gc nxp vss sg13_lv_nmos w=60u l=0.13u ng=12 ; NMOS half of the branch switch
 XSXQ mxp gcb nxp vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; PMOS half, which carries it at the first-stage level
 XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP

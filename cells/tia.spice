@@ -54,8 +54,8 @@ XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
 * switches it in without a step.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
 XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice the NMOS
-XCXP outp mxp cap_cmim w=35u l=39.9u ; 2.1 pF, sets the gc-on delay to the gc-off one on the extracted layout
-XCXN outn mxn cap_cmim w=35u l=39.9u ; as XCXP
+XCXP outp mxp cap_cmim w=35u l=40.7u ; 2.14 pF, sets the gc-on delay to the gc-off one on the extracted layout
+XCXN outn mxn cap_cmim w=35u l=40.7u ; as XCXP
 XSXP mxp gc nxp vss sg13_lv_nmos w=60u l=0.13u ng=12 ; NMOS half of the branch switch
 XSXQ mxp gcb nxp vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; PMOS half, which carries it at the first-stage level
 XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP

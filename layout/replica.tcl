@@ -108,7 +108,7 @@ set bottom [channel $row_top]
 
 # OUTPUT LOADS
 # XM4 as a two by two common centroid
-set output_load {w 5 l 0.13 nf 13 cover 25} ;# XM4P, XM4N, two units each
+set output_load {w 4.8 l 0.13 nf 13 cover 25} ;# XM4P, XM4N, two units each
 mosrow sg13_lv_pmos $bottom [list \
     [list XM4P_0 $output_load {outp cmi2 vdd}] \
     [list XM4N_0 $output_load {outn cmi2 vdd}]]
@@ -184,7 +184,7 @@ set bottom [channel $row_top]
 # CAPACITORS RIGHT OF THE TRUNKS
 # Each is stacked from the bottom and taken out at a row of its nets (0 is the first input pair row).
 set miller 10.0                ;# XCCP, XCCN
-set branch {30 23.3}          ;# XCXP, XCXN, two halves each
+set branch {30 23.7}          ;# XCXP, XCXN, two halves each
 set feedback_cap 18.9          ;# XCFP, XCFN
 set canceller {2 5}          ;# XCSP, XCSN
 set left [expr {$trunk([lindex $trunks end]) + 2.2}]

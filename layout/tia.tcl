@@ -152,7 +152,7 @@ foreach diode {XMB0 XMB1} nets {{ib ib vss} {vcas ib vss}} first {0 2} {
 # Each is stacked from the bottom and taken out at a row of its nets (0 is the first input pair row).
 set balance 15.2               ;# XCBAL
 set miller 10.0                ;# XCCP, XCCN
-set branch {30 23.3}          ;# XCXP, XCXN, two halves each
+set branch {30 23.7}          ;# XCXP, XCXN, two halves each
 set feedback_cap 6.3           ;# XCFP, XCFN
 set left [expr {$trunk([lindex $trunks end]) + 2.2}]
 foreach {name size row top_plate bottom_plate} [list \
