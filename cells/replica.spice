@@ -33,8 +33,8 @@ XR2N outn cmo2 vss rppd w=1u l=9.5u b=0 ; as XR2P
 * MILLER COMPENSATION
 XCCP outp zcp cap_cmim w=10u l=10u ; 0.15 pF Miller, as in the TIA
 XCCN outn zcn cap_cmim w=10u l=10u ; 0.15 pF, as XCCP
-XRZP zcp o1p vss rppd w=1u l=5u b=0 ; 1.35 kOhm, as in the TIA
-XRZN zcn o1n vss rppd w=1u l=5u b=0 ; 1.35 kOhm, as XRZP
+XRZP zcp o1p vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as in the TIA
+XRZN zcn o1n vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as XRZP
 
 * FEEDBACK
 * Rf/9 and 9 Cf. The series switch sits on the output side, so that the open network only hangs
@@ -76,6 +76,6 @@ XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP
 XSXM mxn gcb nxn vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; as XSXQ
 XRXP nxp o1p vss rppd w=2u l=0.5u b=0 ; nulling resistor of the branch, with the switch
 XRXN nxn o1n vss rppd w=2u l=0.5u b=0 ; as XRXP
-XRKP mxp nxp vss rppd w=0.5u l=38u b=0 ; 20 kOhm keeper
-XRKN mxn nxn vss rppd w=0.5u l=38u b=0 ; as XRKP
+XRKP mxp nxp vss rppd w=0.5u l=26.6u b=0 ; 14 kOhm keeper, which also damps the gc-off loop
+XRKN mxn nxn vss rppd w=0.5u l=26.6u b=0 ; as XRKP
 .ends

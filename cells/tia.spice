@@ -32,8 +32,8 @@ XR2N outn cmo2 vss rppd w=1u l=3u b=0 ; as XR2P
 * MILLER COMPENSATION
 XCCP outp zcp cap_cmim w=10u l=10u ; 0.15 pF Miller capacitor
 XCCN outn zcn cap_cmim w=10u l=10u ; 0.15 pF, as XCCP
-XRZP zcp o1p vss rppd w=1u l=5u b=0 ; 1.35 kOhm nulling resistor
-XRZN zcn o1n vss rppd w=1u l=5u b=0 ; 1.35 kOhm, as XRZP
+XRZP zcp o1p vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm nulling resistor, for the gc-off margin at ff_cold
+XRZN zcn o1n vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as XRZP
 
 * FEEDBACK
 XRFP fbp outn vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm
@@ -50,7 +50,7 @@ XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
 * and leaves the DC gain alone, so the gc-on loop keeps the gc-off loop gain and crossover. Both
 * amplifiers carry the same branch, which keeps their gains equal. Its capacitance sets the gc-on
 * group delay to the gc-off one at 100 MHz; the gc-on loop ends up better damped than the gc-off
-* one. The 20 kOhm keeper holds the branch at the first-stage level while it is off, so that gc
+* one. The keeper holds the branch at the first-stage level while it is off, so that gc
 * switches it in without a step.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
 XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice the NMOS
@@ -62,6 +62,6 @@ XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP
 XSXM mxn gcb nxn vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; as XSXQ
 XRXP nxp o1p vss rppd w=2u l=0.5u b=0 ; nulling resistor of the branch, with the switch
 XRXN nxn o1n vss rppd w=2u l=0.5u b=0 ; as XRXP
-XRKP mxp nxp vss rppd w=0.5u l=38u b=0 ; 20 kOhm keeper
-XRKN mxn nxn vss rppd w=0.5u l=38u b=0 ; as XRKP
+XRKP mxp nxp vss rppd w=0.5u l=26.6u b=0 ; 14 kOhm keeper, which also damps the gc-off loop
+XRKN mxn nxn vss rppd w=0.5u l=26.6u b=0 ; as XRKP
 .ends

@@ -41,7 +41,7 @@ set bottom [channel $row_top]
 
 # FIRST-STAGE, NULLING AND BRANCH RESISTORS
 set first_resistor {w 1 l 2.9} ;# XR1P, XR1N
-set nulling {w 1 l 5}          ;# XRZP, XRZN
+set nulling {w 1 l 9.5}        ;# XRZP, XRZN
 set branch_nulling {w 2 l 0.5} ;# XRXP, XRXN
 resrow $bottom [list \
     [list XRZP $nulling {zcp o1p}] \
@@ -79,7 +79,7 @@ foreach order {{P N N P} {N P P N}} first {0 2} {
 
 # BRANCH KEEPERS
 # Each keeper is four quarters in series, interdigitated as P N N P P N N P.
-set keeper {w 0.5 l 9.5}       ;# XRKP, XRKN, four quarters each
+set keeper {w 0.5 l 6.65}      ;# XRKP, XRKN, four quarters each
 set units {}
 foreach side {P N N P P N N P} {
     lappend units [list XRK${side}_[incr quarter($side)] $keeper [list kp${side}$quarter($side) kp${side}[expr {$quarter($side) - 1}]]]
