@@ -25,16 +25,16 @@ XR1N o1n cmo1 vss rppd w=1u l=2.9u b=0 ; 815 Ohm, as XR1P
 * input, and its loaded gain matches the TIA's.
 XM2P outp o1p tail vss sg13_lv_nmos w=96u l=0.13u ng=19 ; 1.4 mA a side, for the 444 Ohm, the select and the CR
 XM2N outn o1n tail vss sg13_lv_nmos w=96u l=0.13u ng=19 ; as XM2P
-XM4P outp cmi2 vdd vdd sg13_lv_pmos w=130u l=0.13u ng=26 ; the TIA's current density, so both outputs sit at one common mode
-XM4N outn cmi2 vdd vdd sg13_lv_pmos w=130u l=0.13u ng=26 ; as XM4P
+XM4P outp cmi2 vdd vdd sg13_lv_pmos w=124.8u l=0.13u ng=26 ; sets the output common mode to the TIA's, so the select's gates match
+XM4N outn cmi2 vdd vdd sg13_lv_pmos w=124.8u l=0.13u ng=26 ; as XM4P
 XR2P outp cmo2 vss rppd w=1u l=9.5u b=0 ; 2.5 kOhm, sets the loaded gain to the TIA's
 XR2N outn cmo2 vss rppd w=1u l=9.5u b=0 ; as XR2P
 
 * MILLER COMPENSATION
 XCCP outp zcp cap_cmim w=10u l=10u ; 0.15 pF Miller, as in the TIA
 XCCN outn zcn cap_cmim w=10u l=10u ; 0.15 pF, as XCCP
-XRZP zcp o1p vss rppd w=1u l=5u b=0 ; 1.35 kOhm, as in the TIA
-XRZN zcn o1n vss rppd w=1u l=5u b=0 ; 1.35 kOhm, as XRZP
+XRZP zcp o1p vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as in the TIA
+XRZN zcn o1n vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as XRZP
 
 * FEEDBACK
 * Rf/9 and 9 Cf. The series switch sits on the output side, so that the open network only hangs
@@ -51,6 +51,14 @@ XRFN fbn swp vss rppd w=2u l=2.8u b=0 ; as XRFP
 XCFP fbp swn cap_cmim w=18.9u l=18.9u ; 0.54 pF, nine times the TIA's Cf
 XCFN fbn swp cap_cmim w=18.9u l=18.9u ; as XCFP
 
+* OFF-SWITCH COUPLING
+* The open switch still couples its output to the switch node through about 12 fF of
+* drain-source wiring, which the disabled replica's open-loop gain multiplies onto the input
+* through XCF. A capacitor of about that size from the opposite output cancels it. A dummy
+* switch would match the wiring better, but its junctions on the switch node load the input.
+XCSP swn outp cap_cmim w=2u l=5u ; 15 fF, the kit's narrowest cmim at this height
+XCSN swp outn cap_cmim w=2u l=5u ; as XCSP
+
 * DISABLED LOAD
 * With gc low a differential load of about 2 x 444 Ohm replaces the feedback, so the open-loop
 * gain stays near its closed-loop value and the output stays linear with the TIA's input error.
@@ -60,14 +68,14 @@ XRSH shunt outn vss rppd w=1u l=3u b=0 ; 841 Ohm plus switch, near 2 x 444
 
 * GAIN CONTROL
 * The TIA's switched Miller branch.
-XCXP outp mxp cap_cmim w=35u l=35u ; 1.85 pF, sets the gc-on delay to the gc-off one
-XCXN outn mxn cap_cmim w=35u l=35u ; as XCXP
+XCXP outp mxp cap_cmim w=35u l=40.7u ; 2.14 pF, sets the gc-on delay to the gc-off one on the extracted layout
+XCXN outn mxn cap_cmim w=35u l=40.7u ; as XCXP
 XSXP mxp gc nxp vss sg13_lv_nmos w=60u l=0.13u ng=12 ; NMOS half of the branch switch
 XSXQ mxp gcb nxp vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; PMOS half, which carries it at the first-stage level
 XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP
 XSXM mxn gcb nxn vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; as XSXQ
 XRXP nxp o1p vss rppd w=2u l=0.5u b=0 ; nulling resistor of the branch, with the switch
 XRXN nxn o1n vss rppd w=2u l=0.5u b=0 ; as XRXP
-XRKP mxp nxp vss rppd w=0.5u l=38u b=0 ; 20 kOhm keeper
-XRKN mxn nxn vss rppd w=0.5u l=38u b=0 ; as XRKP
+XRKP mxp nxp vss rppd w=0.5u l=26.6u b=0 ; 14 kOhm keeper, which also damps the gc-off loop
+XRKN mxn nxn vss rppd w=0.5u l=26.6u b=0 ; as XRKP
 .ends

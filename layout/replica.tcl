@@ -7,9 +7,9 @@ source layout/rows.tcl
 # TRUNKS
 # o1 and the outputs sit nearest the rows, with the Miller branch beside them.
 trunks {o1p . vss . o1n . vdd . outp . tail . outn . nxp gc nxn cmi2 mxp inp mxn vcas inn gcb casp cref casn
-    ib swn fbp . fbn swp shunt zcp zcn} 28
+    ib swn fbp . fbn swp . zcp zcn . shunt} 28
 
-set apart {o1p o1n outp outn inp inn fbp fbn swp swn}
+set apart {o1p o1n outp outn inp inn fbp fbn swp swn shunt}
 
 # INPUT PAIR
 # common centroid over two rows: N P P N below P N N P
@@ -41,7 +41,7 @@ set bottom [channel $row_top]
 
 # FIRST-STAGE, NULLING AND BRANCH RESISTORS
 set first_resistor {w 1 l 2.9} ;# XR1P, XR1N
-set nulling {w 1 l 5}          ;# XRZP, XRZN
+set nulling {w 1 l 9.5}        ;# XRZP, XRZN
 set branch_nulling {w 2 l 0.5} ;# XRXP, XRXN
 resrow $bottom [list \
     [list XRZP $nulling {zcp o1p}] \
@@ -79,7 +79,7 @@ foreach order {{P N N P} {N P P N}} first {0 2} {
 
 # BRANCH KEEPERS
 # Each keeper is four quarters in series, interdigitated as P N N P P N N P.
-set keeper {w 0.5 l 9.5}       ;# XRKP, XRKN, four quarters each
+set keeper {w 0.5 l 6.65}      ;# XRKP, XRKN, four quarters each
 set units {}
 foreach side {P N N P P N N P} {
     lappend units [list XRK${side}_[incr quarter($side)] $keeper [list kp${side}$quarter($side) kp${side}[expr {$quarter($side) - 1}]]]
@@ -108,7 +108,7 @@ set bottom [channel $row_top]
 
 # OUTPUT LOADS
 # XM4 as a two by two common centroid
-set output_load {w 5 l 0.13 nf 13 cover 25} ;# XM4P, XM4N, two units each
+set output_load {w 4.8 l 0.13 nf 13 cover 25} ;# XM4P, XM4N, two units each
 mosrow sg13_lv_pmos $bottom [list \
     [list XM4P_0 $output_load {outp cmi2 vdd}] \
     [list XM4N_0 $output_load {outn cmi2 vdd}]]
@@ -184,8 +184,9 @@ set bottom [channel $row_top]
 # CAPACITORS RIGHT OF THE TRUNKS
 # Each is stacked from the bottom and taken out at a row of its nets (0 is the first input pair row).
 set miller 10.0                ;# XCCP, XCCN
-set branch {30 20.42}          ;# XCXP, XCXN, two halves each
+set branch {30 23.7}          ;# XCXP, XCXN, two halves each
 set feedback_cap 18.9          ;# XCFP, XCFN
+set canceller {2 5}          ;# XCSP, XCSN
 set left [expr {$trunk([lindex $trunks end]) + 2.2}]
 foreach {name size row top_plate bottom_plate} [list \
         XCCP $miller 2 outp zcp \
@@ -194,6 +195,8 @@ foreach {name size row top_plate bottom_plate} [list \
         XCXN_0 $branch 7 outn mxn \
         XCXN_1 $branch 9 outn mxn \
         XCXP_1 $branch 11 outp mxp \
+        XCSP $canceller 13 swn outp \
+        XCSN $canceller 14 swp outn \
         XCFP $feedback_cap 15 fbp swn \
         XCFN $feedback_cap 17 fbn swp] {
     sidecap $name $size $left $row $top_plate $bottom_plate
