@@ -195,6 +195,34 @@ or extracted layout).
 - **Adjacent tracks of complementary nets.** outp and outn ran side by side in several channels.
   Such nets now always have a track between them, which took outp-outn from 17.7 to 9.7 fF in the
   replica.
+- **Matched dummy switches against the off-switch coupling made the delay worse (extracted).**
+  Copies of the 80/160 um feedback switch from the opposite output, held off, added their
+  junction and overlap capacitance on the switch node, which hangs on `pd` through Cf: gc-off
+  delay 878 ps and delay difference -133 ps at tt. Replaced by a 15 fF cmim from the opposite
+  output onto each switch node, which gives the same delay as deleting the coupling outright.
+- **A lighter `pd` cost gc-off margin (extracted).** With the cancellers in, the gc-off loop fell to
+  51.2 deg at ff_cold. A 2.56 kOhm nulling resistor and a 14 kOhm branch keeper give 57.4 deg.
+- **Select mismatch of 9% at ss_cold (extracted).** The replica's output common mode sat high.
+  Its PMOS loads at 0.96 of the width give -1.2 to +2.6% at every corner.
+- **The replica alone fell to 189 MHz at ss_hot with a 2.33 pF branch (extracted).** The branch
+  is 2.14 pF, which leaves the gc-on minus gc-off delay at -9.5, -75.5, -31.3 and +24.4 ps at tt,
+  ss_hot, ss_cold and ff_cold. Open: the gc-off setting slows 1.40 times from tt to ss_hot with
+  the disabled replica's 290 fF on `pd`, the gc-on setting 1.31 times, and no branch setting
+  tracks both. A wider branch switch, a smaller feedback switch, the branch resistor, a shunt
+  capacitor at the branch and extra output load were tried.
+- **gc-on noise, attempt 2: one error amplifier (schematic, not kept).** With `gc` high the TIA's
+  output stage took its input from the replica's first stage through 100/200 um gate switches,
+  with the Miller networks on the gate side. The gc-on noise went to 510.5, 496.6 and 539.7 nA at
+  tt, ss_hot and ff_cold (517.4 without it at tt), and the gc-off noise to 162.2 nA at ff_cold,
+  over its 150 nA limit. The fight term is small, because the replica's own input pair and loads
+  dominate.
+- **gc-on noise, attempt 3: degenerated first-stage NMOS loads (extracted, not kept).** 100 to
+  200 Ohm in both cells gave 475 to 450 nA at tt and 507 to 489 nA at ff_cold, but took the ss_hot
+  bandwidth to 266 MHz and the delay difference to -103 ps, or left the output stage 0.19 V of
+  Vds at ss_cold. In the replica alone (150 to 220 Ohm, with its PMOS loads widened) it gave 483
+  to 499 nA at tt and ff_cold, but the replica's loaded gain at 10 MHz fell to 0.80 to 0.85 of the
+  TIA's and the select mismatch reached 6 to 14% at ss_hot. The next direction is a lower 1/f
+  noise in the replica's input pair.
 - **Magic exits 0 after a Tcl error in a layout script.** The build still fails, because the post
   step then finds no GDS; the Magic log in `build/layout/` gives the cause.
 
