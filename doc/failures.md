@@ -53,6 +53,19 @@ or extracted layout).
   corners (first attempt; ranked at tt: the replica's input pair 31% of the power, over half of
   it 1/f, its first-stage NMOS loads 21%, its feedback 10%, the select 5 to 10%, the TIA's input
   pair 7%).
+- **gc-on noise, attempt 2: one error amplifier (schematic, not kept).** With `gc` high the TIA's
+  output stage took its input from the replica's first stage through 100/200 um gate switches,
+  with the Miller networks on the gate side. The gc-on noise went to 510.5, 496.6 and 539.7 nA at
+  tt, ss_hot and ff_cold (517.4 without it at tt), and the gc-off noise to 162.2 nA at ff_cold,
+  over its 150 nA limit. The fight term is small, because the replica's own input pair and loads
+  dominate.
+- **gc-on noise, attempt 3: degenerated first-stage NMOS loads (extracted, not kept).** 100 to
+  200 Ohm in both cells gave 475 to 450 nA at tt and 507 to 489 nA at ff_cold, but took the ss_hot
+  bandwidth to 266 MHz and the delay difference to -103 ps, or left the output stage 0.19 V of
+  Vds at ss_cold. In the replica alone (150 to 220 Ohm, with its PMOS loads widened) it gave 483
+  to 499 nA at tt and ff_cold, but the replica's loaded gain at 10 MHz fell to 0.80 to 0.85 of the
+  TIA's and the select mismatch reached 6 to 14% at ss_hot. The next direction is a lower 1/f
+  noise in the replica's input pair.
 - **A shunt RC at the first-stage output (up to 5.4 pF) did not slow the gc-on loop (schematic).**
   Above the dominant pole the Miller capacitance sets that node's impedance, so the gc-on
   crossover stayed at 670 to 740 MHz. Replaced by a second Miller branch switched in with gc.
@@ -210,19 +223,6 @@ or extracted layout).
   the disabled replica's 290 fF on `pd`, the gc-on setting 1.31 times, and no branch setting
   tracks both. A wider branch switch, a smaller feedback switch, the branch resistor, a shunt
   capacitor at the branch and extra output load were tried.
-- **gc-on noise, attempt 2: one error amplifier (schematic, not kept).** With `gc` high the TIA's
-  output stage took its input from the replica's first stage through 100/200 um gate switches,
-  with the Miller networks on the gate side. The gc-on noise went to 510.5, 496.6 and 539.7 nA at
-  tt, ss_hot and ff_cold (517.4 without it at tt), and the gc-off noise to 162.2 nA at ff_cold,
-  over its 150 nA limit. The fight term is small, because the replica's own input pair and loads
-  dominate.
-- **gc-on noise, attempt 3: degenerated first-stage NMOS loads (extracted, not kept).** 100 to
-  200 Ohm in both cells gave 475 to 450 nA at tt and 507 to 489 nA at ff_cold, but took the ss_hot
-  bandwidth to 266 MHz and the delay difference to -103 ps, or left the output stage 0.19 V of
-  Vds at ss_cold. In the replica alone (150 to 220 Ohm, with its PMOS loads widened) it gave 483
-  to 499 nA at tt and ff_cold, but the replica's loaded gain at 10 MHz fell to 0.80 to 0.85 of the
-  TIA's and the select mismatch reached 6 to 14% at ss_hot. The next direction is a lower 1/f
-  noise in the replica's input pair.
 - **Magic exits 0 after a Tcl error in a layout script.** The build still fails, because the post
   step then finds no GDS; the Magic log in `build/layout/` gives the cause.
 
