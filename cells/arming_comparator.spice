@@ -17,8 +17,8 @@ XMXP ap an vss vss sg13_lv_nmos w=0.25u l=0.2u ng=1 ; a third of the diode, kept
 XMXN an ap vss vss sg13_lv_nmos w=0.25u l=0.2u ng=1 ; as XMXP
 
 * GATE LEVELS
-XRL1 vdd upper vss rppd w=0.5u l=148u b=0 ; 75 kOhm, upper near 0.58 vdd for the NMOS pairs
-XRL3 upper level vss rppd w=0.5u l=146u b=0 ; 74 kOhm
+XRL1 vdd upper vss rppd w=0.5u l=120u b=0 ; 61 kOhm, upper near 0.7 vdd keeps the first tail saturated at ss_cold
+XRL3 upper level vss rppd w=0.5u l=174u b=0 ; 88 kOhm
 XRL2 level vss vss rppd w=0.5u l=98u b=0 ; 50 kOhm, level near vdd/4 for the PMOS pair, about 6 uA
 XCU upper vss cap_cmim w=14u l=14u ; 0.29 pF
 XCL level vss cap_cmim w=20u l=20u ; 0.6 pF, filters the level
@@ -29,31 +29,50 @@ XCN gn an cap_cmim w=8u l=8u ; 0.1 pF, as XCP
 XRCP gp upper vss rppd w=0.5u l=450u b=0 ; 230 kOhm
 XRCN gn upper vss rppd w=0.5u l=450u b=0 ; 230 kOhm, as XRCP
 
+* CONSTANT-GM BIAS
+* About 12 uA a branch, with gm set by XRQ, the same rppd as the gain-stage loads. Half of each
+* gain-stage tail comes from here and half from ib. A tail from this bias alone raised the gain
+* by 9% at ss_hot and cut it by 13% at ss_cold (150 MHz AC, no mismatch), the opposite of the
+* fixed tail, and the even split matches the pulsed threshold best.
+XMQ1 c1 c1 vss vss sg13_lv_nmos w=8u l=1u ng=1 ; diode, 8 um2 against the current mismatch
+XMQ2a c2 c1 r2 vss sg13_lv_nmos w=8u l=1u ng=1 ; one of four, K = 4
+XMQ2b c2 c1 r2 vss sg13_lv_nmos w=8u l=1u ng=1 ; one of four
+XMQ2c c2 c1 r2 vss sg13_lv_nmos w=8u l=1u ng=1 ; one of four
+XMQ2d c2 c1 r2 vss sg13_lv_nmos w=8u l=1u ng=1 ; one of four
+XRQ r2 vss vss rppd w=1u l=24u b=0 ; 6 kOhm
+XMQ3 c1 c2 vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ; long mirror, its error moves the current
+XMQ4 c2 c2 vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ; as XMQ3
+XMS1 kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; start-up, well below 1 uA
+XMS2 kick c1 vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; holds kick low once c1 is up
+XMS3 c2 kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; pulls the mirror on from zero current
+
 * GAIN AHEAD OF THE THRESHOLD
 * The threshold sits at the second coupling, behind a gain of about 9 from the TIA outputs, so
 * the offsets of the decision stages divide by it. These two small pairs are sized for speed
 * alone, as the second coupling removes their own offsets. A slow offset servo was not used
 * because any DC it nulls ahead of its sensing point includes the threshold.
-XMTA sa ib vss vss sg13_lv_nmos w=12u l=1u ng=3 ; 60 uA
+XMTA sa ib vss vss sg13_lv_nmos w=6u l=1u ng=2 ; 30 uA from ib
+XMTAG sa c1 vss vss sg13_lv_nmos w=20u l=1u ng=4 ; about 30 uA from the constant-gm bias
 XMAP1 a1p gp sa vss sg13_lv_nmos w=3u l=0.13u ng=2 ; pair of the first gain stage
 XMAN1 a1n gn sa vss sg13_lv_nmos w=3u l=0.13u ng=2 ; as XMAP1
 XRAP1 vdd a1p vss rppd w=1u l=40u b=0 ; 10 kOhm
 XRAN1 vdd a1n vss rppd w=1u l=40u b=0 ; 10 kOhm, as XRAP1
 
-XMTB sb ib vss vss sg13_lv_nmos w=20u l=1u ng=5 ; 100 uA
+XMTB sb ib vss vss sg13_lv_nmos w=10u l=1u ng=3 ; 50 uA from ib
+XMTBG sb c1 vss vss sg13_lv_nmos w=33u l=1u ng=8 ; about 50 uA from the constant-gm bias
 XMAP2 a2n a1p sb vss sg13_lv_nmos w=5u l=0.13u ng=2 ; pair of the second gain stage
 XMAN2 a2p a1n sb vss sg13_lv_nmos w=5u l=0.13u ng=2 ; as XMAP2
-XRAP2 vdd a2p vss rppd w=1u l=24u b=0 ; 6 kOhm
-XRAN2 vdd a2n vss rppd w=1u l=24u b=0 ; 6 kOhm, as XRAP2
+XRAP2 vdd a2p vss rppd w=1u l=27.4u b=0 ; 6.85 kOhm
+XRAN2 vdd a2n vss rppd w=1u l=27.4u b=0 ; 6.85 kOhm, as XRAP2
 
 * THRESHOLD
 * ln rises by a fixed fraction of V(arm_th) above lp, which the gain ahead refers to V(arm_th)/50
-* at the TIA outputs for pulses of 1.5 ns. XRBP is 20 kOhm longer than XRBN, so lp sits about
+* at the TIA outputs for pulses of 1.5 ns. XRBP is 22 kOhm longer than XRBN, so lp sits about
 * 7 mV higher and cancels the extra drive that the decision stages need within a short pulse.
 XRSP lp level vss rppd w=0.5u l=35u b=0 ; 18 kOhm
 XRSN ln level vss rppd w=0.5u l=35u b=0 ; 18 kOhm, as XRSP
-XRBP lp vss vss rppd w=0.5u l=192u b=0 ; 98 kOhm
-XRBN ln arm_th vss rppd w=0.5u l=153u b=0 ; 78 kOhm, sets the threshold ratio with XRSN
+XRBP lp vss vss rppd w=0.5u l=207u b=0 ; 105 kOhm
+XRBN ln arm_th vss rppd w=0.5u l=163u b=0 ; 83 kOhm, sets the threshold ratio with XRSN
 
 * SECOND COUPLING
 XCP2 hp a2p cap_cmim w=10u l=10u ; 0.15 pF
