@@ -174,6 +174,22 @@ or extracted layout).
 - **Arming tracking, second attempt (schematic).** Within 15% at every corner without mismatch
   (7.1 to 11.8%), but over it in 1 of 10 samples at tt (25.4%) and 3 of 10 at ss_hot (21.4%):
   0.25 mV sigma of offset and a +-10% corner spread of the pulse gain ahead of the threshold.
+- **Arming tracking, third attempt (extracted front end, kept).** Half of each gain-stage tail now
+  comes from a constant-gm bias on the same rppd as the loads. Without mismatch the worst
+  deviation fell from 11.8 to 6.7%, but with it 4 of 10 samples at tt and 3 of 10 at ss_hot stay
+  over 15%: the threshold spreads about 0.45 mV sigma at the TIA output, where 15% at a 2 mV
+  threshold needs about 0.12 mV. Open.
+- **Diode-loaded gain stages with PMOS bleed sources (not kept).** The gain to the threshold node
+  spread from 4.7 to 18 over the corners, because the diode current is a small difference of two
+  mirrored currents.
+- **Gain-stage tails wholly from a constant-gm bias.** The gain rose 9% at ss_hot and fell 13% at
+  ss_cold, because the 1 um bias devices and the 0.13 um pairs do not share gm/I over
+  temperature. Half of each tail comes from each source.
+- **First gain-stage tail in triode at ss_cold.** Its source sat at 82 mV with `upper` at 0.58 vdd.
+  `upper` is now about 0.7 vdd.
+- **An arming threshold sample took 2 min 56 s of CPU with the extracted front end.** Every
+  bisection transient also simulated the front end. The bench now runs the front end once a
+  sample and searches on the comparator alone, 25 to 34 s a sample.
 
 ## Layout
 
