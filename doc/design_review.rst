@@ -284,3 +284,22 @@ should the gc-on noise miss.
      - High
      - The gc-on loop's margin is shown at its own crossover.
      - ``loop_tia`` prints the margin and crossover of both settings at every corner.
+
+The covering runs of the amendment, from ``signoff run signoff/odiris.toml`` with the TIA and
+replica extracted (tt, ss_hot, ss_cold, ff_cold):
+
+- A1, A2 and A6: ``noise_gc_on_na`` 516.0, 498.1, 432.6 and 539.8 nA against a resistor floor
+  of 288, 321, 264 and 264 nA. The row ``noise_gc_on`` is missed at tt and ff_cold. The one
+  error amplifier of A10 was tried as the second attempt on the schematic (510.5 nA at tt,
+  539.7 at ff_cold, and 162 nA of gc-off noise at ff_cold) and not kept.
+- A3 and A9: ``slope_mv_per_ns`` 4.14, 3.16, 3.69 and 4.81, under the 5.5 mV/ns of the budget;
+  ``walk_ps`` 115.1, 127.0, 118.2 and 96.3, missed at ss_hot.
+- A4, A7 and A11: group delay gc on minus gc off at the select 9.2 ps early, 75.0 early, 31.0
+  early and 24.6 late, against +-15 ps; share 0.901 to 0.905 at 10 MHz and 0.910 to 0.920 at
+  300 MHz.
+- A5 and the closing risk: common-mode margins 77.9 to 97.2 deg; the gc-on TIA loop keeps 73.1
+  to 83.0 deg at its own crossover (211 to 365 MHz), above the gc-off loop's 57.4 to 66.5 deg.
+- A8: trim range 6.95, 7.56, 7.37 and 6.39 mV.
+- A10: the gc-on offset at the select on 10 samples a corner stays within 16.5 mV (row
+  ``offset_gc_on``, at most 20 mV).
+- A12: does not apply, as the one-error-amplifier step was not kept.
