@@ -173,7 +173,14 @@ their drain-to-source wiring capacitance. `make layout` builds both GDS files in
 `build/layout/` and adds the EXTBlock layer over each rppd, which Magic does not write.
 `make layout-png` draws the pictures below.
 
-LAYOUT_TABLE
+| cell | size (um) | area (um2) | extracted wiring (fF) | own rows on the extraction |
+|---|---|---|---|---|
+| `tia` | 80.0 x 223.3 | 17868 | 686 | transimpedance 3515 to 4263 Ohm, bandwidth 361 to 592 MHz (`tia_alone`) |
+| `replica` | 92.3 x 285.1 | 26319 | 1038 | gc-on transimpedance 366 to 496 Ohm (444 Ohm within 20%), bandwidth 202 to 368 MHz (`replica_alone`) |
+
+Figures from `signoff run signoff/tia.toml` and `signoff run signoff/replica.toml` in the same
+tree, ranges over the four corners. Both end in `SIGNOFF PASS`: DRC clean, LVS matched, each
+planted fault caught.
 
 `signoff/tia.toml` and `signoff/replica.toml` hold each drawn cell to DRC, LVS and its own
 bench on its extraction, and plant one LVS fault each. `signoff/odiris.toml` simulates both
