@@ -159,17 +159,7 @@ class ThresholdError(RuntimeError):
 
 def read_waves(path, count):
     """Time and count vectors from a wrdata file of count vectors on one time axis."""
-    path = Path(path)
-    if not path.is_file():
-        raise ThresholdError(f"{path}: no such file")
-    if not path.read_text().strip():
-        raise ThresholdError(f"{path}: empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as problem:
-        raise ThresholdError(f"{path}: {problem}")
-    if data.shape[0] < 2 or data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
-        raise ThresholdError(f"{path}: expected {2 * count} finite columns, got shape {data.shape}")
+    data = spice.read_table(path, count)
     time = data[:, 0]
     if any(not np.array_equal(time, data[:, 2 * column]) for column in range(1, count)):
         raise ThresholdError(f"{path}: the vectors do not share one time axis")
@@ -287,7 +277,7 @@ def main():
     try:
         peak_low, peak_high, common = bench.front_end()
         thresholds = bench.search(common)
-    except (spice.SimulationError, ThresholdError) as problem:
+    except (spice.SimulationError, spice.OutputError, ThresholdError) as problem:
         print(f"error: {problem}")
         return 1
     print(f"peak_low_mv = {peak_low * 1e3:.4f}")

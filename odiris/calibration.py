@@ -86,17 +86,7 @@ def deck(code, cal, analysis, data, vdd):
 
 def read_columns(path):
     """The (x, value) pairs that wrdata wrote for one vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise CalibrationError(f"{path}: no such file")
-    if not path.read_text().strip():
-        raise CalibrationError(f"{path}: empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as problem:
-        raise CalibrationError(f"{path}: {problem}")
-    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise CalibrationError(f"{path}: expected two finite columns, got shape {data.shape}")
+    data = spice.read_table(path, 1)
     return data[:, 0], data[:, 1]
 
 
@@ -185,7 +175,7 @@ def main():
 
         code = search(decide)
         residual = bench.trip(code, False)
-    except (spice.SimulationError, CalibrationError) as problem:
+    except (spice.SimulationError, spice.OutputError, CalibrationError) as problem:
         print(f"error: {problem}")
         return 1
     for trial, high in decisions.items():

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 KIT_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # lines of an ngspice log that void a run
@@ -13,6 +15,10 @@ FAILURE = re.compile(r"^\s*(error\b|.*\baborted\b|.*timestep too small|.*no such
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
+
+
+class OutputError(RuntimeError):
+    """A file that a run wrote and that is missing, empty or not what was asked for."""
 
 
 def prepare(folder):
@@ -48,3 +54,19 @@ def run(deck, folder, name):
         if FAILURE.match(line):
             raise SimulationError(f"{name}: {line.strip()}")
     return log
+
+
+def read_table(path, count):
+    """The rows of a wrdata file of count vectors, each an (x, value) column pair."""
+    path = Path(path)
+    if not path.is_file():
+        raise OutputError(f"{path}: no such file")
+    if not path.read_text().strip():
+        raise OutputError(f"{path}: empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as problem:
+        raise OutputError(f"{path}: {problem}")
+    if data.shape[0] < 2 or data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
+        raise OutputError(f"{path}: expected {2 * count} finite columns, got shape {data.shape}")
+    return data

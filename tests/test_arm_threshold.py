@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from odiris import arm_threshold
+from odiris import arm_threshold, spice
 from odiris.arm_threshold import (LEVELS, ThresholdError, figures, front_end, parse_trials, read_waves,
                                   threshold, tracking_error)
 
@@ -134,7 +134,7 @@ def test_garbled_trials_fail(line):
 
 @pytest.mark.parametrize("name", ["missing.dat", "empty.dat", "garbled.dat", "short_row.dat", "two_axes.dat", "backwards.dat"])
 def test_bad_files_fail(name):
-    with pytest.raises(ThresholdError):
+    with pytest.raises((ThresholdError, spice.OutputError)):
         read_waves(CASES / name, 2)
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from odiris import calibration
+from odiris import calibration, spice
 from odiris.calibration import CalibrationError, falling_trip, majority, read_columns, search
 
 CASES = Path(__file__).parent / "cases"
@@ -85,7 +85,7 @@ def test_a_sweep_without_a_switch_fails():
 
 @pytest.mark.parametrize("name", ["missing.dat", "empty.dat", "garbled.dat", "short_row.dat", "two_axes.dat"])
 def test_bad_files_fail(name):
-    with pytest.raises(CalibrationError):
+    with pytest.raises(spice.OutputError):
         read_columns(CASES / name)
 
 
