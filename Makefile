@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup chain test pytest signoff bench stimulus step-check layout layout-png
+.PHONY: setup chain test pytest signoff bench stimulus step-check layout layout-png rtl flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -57,3 +57,10 @@ stimulus:
 # the chain again with every time step halved; the walk must move by less than 2 ps
 step-check: setup layout
 	$(PYTHON) -m odiris.step_check
+
+# START-UP LOGIC
+rtl:
+	SIGNOFF_DIR=build/rtl bash benches/rtl.sh
+
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run.sh
