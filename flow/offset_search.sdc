@@ -6,7 +6,7 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 
 # PORTS
 # trim_override and trim_value are static test settings, and the outputs drive
-# the analog trim and the stop latch, so each side gets a plain budget.
+# the analog blocks, so each side gets a plain budget.
 set_input_delay $budget -clock clk [get_ports {trim_override trim_value[*]}]
 set_output_delay $budget -clock clk [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
