@@ -182,8 +182,11 @@ module offset_search_tb;
     endtask
 
     // One search from reset. override_from and reset_at are edge counts (0 for
-    // none). The result must be the ideal code without noise and within one code
-    // of it with noise, unless the override moved the trim during the search.
+    // none). Unless the override moved the trim during the search, the result
+    // must be the ideal code without noise and within one code of it with 0.3 LSB
+    // of noise. Half an LSB from its threshold a sample is wrong once in 21, and
+    // 16 wrong samples of 31 then have a probability near 1e-13, so only a trial
+    // code closer than that can be decided wrongly. One code at most lies so close.
     task automatic run_search(input real offset_lsb, input real noise_lsb, input int override_from = 0,
                               input int override_edges = 0, input int reset_at = 0,
                               input bit override_after = 1'b0);
@@ -294,7 +297,7 @@ module offset_search_tb;
             run_search($dist_uniform(stimulus_seed, -16000, 16000) / 1000.0, 0.3,
                        $dist_uniform(stimulus_seed, 1, SEARCH_CYCLES - 50), $dist_uniform(stimulus_seed, 1, 40));
 
-        // reset in the wait, in the settling, in the votes and at the last decision
+        // reset in the wait, in the settling, in the votes and just before the last decision
         run_search(4.3, 0.0, 0, 0, 60);
         run_search(-2.6, 0.0, 0, 0, WAIT_CYCLES + 3);
         run_search(-11.2, 0.3, 0, 0, WAIT_CYCLES + BIT_CYCLES + SETTLE_CYCLES + 5);
@@ -320,6 +323,8 @@ module offset_search_tb;
 
         $display("mixed decisions %0d, close kept %0d, close dropped %0d, resets in a search %0d",
                  mixed_decisions, close_kept, close_dropped, resets_in_search);
+        $display("override checks during a search %0d on, %0d off; after %0d on, %0d off",
+                 override_checks[0][1], override_checks[0][0], override_checks[1][1], override_checks[1][0]);
         if (failures > LISTED_FAILURES)
             $display("%0d further failures not listed", failures - LISTED_FAILURES);
         $display("searches = %0d", searches);
