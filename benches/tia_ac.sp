@@ -129,5 +129,11 @@ if $errors = 0
   echo "bw_select_gc_off_mhz = $&bw_sel"
   echo "bw_alone_mhz = $&bw_alone"
 end
+
+* RESPONSE CURVES
+let zt_gc_off = mag(v(outp_off)-v(outn_off))
+let zt_alone = mag(v(outp_alone)-v(outn_alone))
+let zt_gc_on = mag(v(selp_on)-v(seln_on))
+wrdata response.dat zt_gc_off zt_alone zt_gc_on
 .endc
 .end

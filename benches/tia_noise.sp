@@ -29,6 +29,7 @@ set errors = 0
 noise v(outp_off,outn_off) Ipd_off dec 20 1k 1g
 setplot noise1
 let zt_off = onoise_spectrum[80]/inoise_spectrum[80]
+wrdata noise_gc_off.dat inoise_spectrum
 setplot noise2
 let noise_na = onoise_total/noise1.zt_off*1e9
 if noise1.zt_off > 1k
@@ -42,6 +43,7 @@ end
 noise v(outp_alone,outn_alone) Ipd_alone dec 20 1k 1g
 setplot noise3
 let zt_alone = onoise_spectrum[80]/inoise_spectrum[80]
+wrdata noise_alone.dat inoise_spectrum
 setplot noise4
 let noise_alone_na = onoise_total/noise3.zt_alone*1e9
 if noise3.zt_alone > 1k
@@ -55,6 +57,7 @@ end
 noise v(selp_on,seln_on) Ipd_on dec 20 1k 1g
 setplot noise5
 let zt_on = onoise_spectrum[80]/inoise_spectrum[80]
+wrdata noise_gc_on.dat inoise_spectrum
 setplot noise6
 let noise_gc_on_na = onoise_total/noise5.zt_on*1e9
 if noise5.zt_on > 100
@@ -66,6 +69,8 @@ end
 
 * FLOOR
 noise v(floor) Ifloor dec 20 1k 1g
+setplot noise7
+wrdata noise_floor.dat inoise_spectrum
 setplot noise8
 let noise_floor_gc_on_na = inoise_total*1e9
 echo "noise_floor_gc_on_na = $&noise_floor_gc_on_na"

@@ -142,6 +142,7 @@ let range_mv = range*1e3
 let lsb_mv = lsb*1e3
 let hyst_mv = hysteresis*1e3
 let offset_mv = offset*1e3
+print trip > trim_transfer.txt
 if failed = 0
   echo "range_mv = $&range_mv"
   echo "lsb_mv = $&lsb_mv"
