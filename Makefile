@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup chain test pytest signoff bench stimulus step-check layout layout-png rtl flow
+.PHONY: setup chain test pytest signoff bench stimulus step-check layout layout-png rtl flow plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -37,6 +37,10 @@ build/layout:
 	mkdir -p $@
 
 layout-png: $(DRAWN:%=doc/%_layout.png)
+
+# datasheet curves from the last signoff run of the whole circuit
+plots: setup layout-png
+	$(PYTHON) -m odiris.plots build/signoff/odiris doc
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
