@@ -197,11 +197,15 @@ def time_grid():
     return np.arange(0.0, SPAN, STEP)
 
 
-def gain_stage_input(parameters, amplitude, setting):
-    """Differentiated pulse at the gain-stage input, from the photodiode pulse's start."""
+def differentiated_pulse(front_end, differentiator, amplitude):
+    """Linear response at the gain-stage input, from the photodiode pulse's start."""
     time = time_grid()
-    select = respond(parameters.front_end[setting], time, photodiode_pulse(time, amplitude))
-    return time, respond(parameters.differentiator, time, select)
+    select = respond(front_end, time, photodiode_pulse(time, amplitude))
+    return time, respond(differentiator, time, select)
+
+
+def gain_stage_input(parameters, amplitude, setting):
+    return differentiated_pulse(parameters.front_end[setting], parameters.differentiator, amplitude)
 
 
 def falling_crossing(time, value, level):

@@ -364,15 +364,17 @@ def measure(folder, vdd, corner):
     table["differentiator"], errors["differentiator"] = fit(
         "differentiator", data["frequency"], data["gain_input"] / data["select"])
     table["preamp"], errors["preamp"] = fit("preamp", data["frequency"], data["preamp"] / data["gain_input"])
+    for name, error in errors.items():
+        if error > FIT_LIMIT:
+            raise BenchError(f"the {name} fit is off by {error * 100:.1f}% below {FIT_CHECK_HIGH / 1e9:g} GHz")
     table["lsb_v"] = (trips[LAST_CODE] - trips[0]) / LAST_CODE
 
+    differentiator = model.parse_section(table["differentiator"], "differentiator")
     linear = {}
     for setting in model.SETTINGS:
-        section = model.parse_section(table["front_end"][setting], setting)
-        differentiator = model.parse_section(table["differentiator"], "differentiator")
-        time = model.time_grid()
-        select = model.respond(section, time, model.photodiode_pulse(time, TOP[setting]))
-        linear[setting], _ = model.falling_crossing(time, model.respond(differentiator, time, select), 0.0)
+        front_end = model.parse_section(table["front_end"][setting], setting)
+        time, value = model.differentiated_pulse(front_end, differentiator, TOP[setting])
+        linear[setting], _ = model.falling_crossing(time, value, 0.0)
 
     shape_time, shape = shape_of_select(table["front_end"]["gc_off"])
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -466,9 +468,6 @@ def main():
         path = folder / PARAMETER_FILE
         path.write_text(json.dumps(table, indent=1) + "\n")
         parameters = model.load(path)
-        for name, error in extras["errors"].items():
-            if error > FIT_LIMIT:
-                raise BenchError(f"the {name} fit is off by {error * 100:.1f}% below {FIT_CHECK_HIGH / 1e9:g} GHz")
         lines = report(parameters, extras, folder)
     except (spice.SimulationError, spice.OutputError, CalibrationError, BenchError,
             model.ParameterError, model.ModelError) as problem:

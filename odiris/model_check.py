@@ -55,8 +55,11 @@ def main():
             jobs = {name: pool.submit(transistor_stop, runs, name, amplitude, setting, args.code)
                     for name, amplitude, setting in model.CASES}
             transistors = {name: job.result() for name, job in jobs.items()}
-        residual = runs.trips([args.code], "trip_check")[args.code]
         table, extras = model_bench.measure(folder, vdd, os.environ.get("SIGNOFF_CORNER", ""))
+        if args.code in extras["trips"]:
+            residual = extras["trips"][args.code]
+        else:
+            residual = runs.trips([args.code], "trip_check")[args.code]
         path = folder / model_bench.PARAMETER_FILE
         path.write_text(json.dumps(table, indent=1) + "\n")
         parameters = model.load(path)
