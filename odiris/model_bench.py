@@ -161,12 +161,9 @@ class BenchError(RuntimeError):
     """A block run whose result cannot set a parameter."""
 
 
-def trim_sources(code, vdd="{vdd}", source_suffix="_source"):
-    lines = []
-    for bit in range(5):
-        level = vdd if code >> bit & 1 else "0"
-        lines.append(f"Vtrim{bit} trim{bit}{source_suffix} 0 {level}")
-    return "\n".join(lines)
+def trim_sources(code):
+    """Trim pins of the harness, which adds their 1 kOhm."""
+    return "\n".join(f"Vtrim{bit} trim{bit}_source 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(5))
 
 
 def comparator_trims(code, vdd):
