@@ -3,13 +3,13 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup chain test pytest signoff bench stimulus step-check layout layout-png
+.PHONY: setup chain test pytest signoff bench stimulus step-check layout layout-png cosim
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole chain at one corner: stop times, walk and arming margin
-chain: setup layout
+chain: setup layout cosim
 	signoff sim signoff/odiris.toml chain --corner $(CORNER)
 	@cat build/signoff/odiris.sim.chain/spec/chain/$(CORNER)/post.log
 
@@ -41,19 +41,29 @@ layout-png: $(DRAWN:%=doc/%_layout.png)
 doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
-signoff: layout
+# START-UP LOGIC FOR D_COSIM
+COSIM := build/offset_search_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): benches/offset_search_cosim.sv rtl/offset_search.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+signoff: layout cosim
 	@cat signoff/pending
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
 
 # one bench at one corner, for example make bench BENCH=tia_ac
-bench: layout
+bench: layout cosim
 	signoff sim signoff/odiris.toml $(BENCH) --corner $(CORNER)
 
 stimulus:
 	$(PYTHON) -m odiris.chain_cases > benches/chain_stimulus.sp
+	$(PYTHON) -m odiris.chain_cases --found-only > benches/mismatch_chain_stimulus.sp
 
 # the chain again with every time step halved; the walk must move by less than 2 ps
-step-check: setup layout
+step-check: setup layout cosim
 	$(PYTHON) -m odiris.step_check

@@ -1,13 +1,15 @@
-Odiris whole chain: pulse cases, gain control changes and rearm windows
+Odiris whole chain: start-up search, pulse cases at the code found and at codes 15 and 16
 .include $ROOT/cells/odiris.spice
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/cosim.sp
 .include $ROOT/benches/chain_stimulus.sp
+.model offset_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/offset_search_cosim.vvp"] delay=0.2n
 
 Varm_th arm_th_source 0 0.2
 
 .control
-save @ipd[current] v(stop) v(rearm) v(gc) v(xdut.xlatch.sample) v(xdut.arm) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.trimp) v(xdut.trimn)
+save @ipd[current] v(stop) v(rearm) v(gc) v(xdut.xlatch.sample) v(xdut.arm) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.trimp) v(xdut.trimn) v(cal) v(override_source)
 run
-wrdata chain.dat @ipd[current] v(stop) v(rearm) v(gc) v(xdut.xlatch.sample) v(xdut.arm) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.trimp) v(xdut.trimn)
+wrdata chain.dat @ipd[current] v(stop) v(rearm) v(gc) v(xdut.xlatch.sample) v(xdut.arm) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.trimp) v(xdut.trimn) v(cal) v(override_source)
 .endc
 .end

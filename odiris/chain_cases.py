@@ -1,29 +1,40 @@
 """Stimulus of the chain bench, written as an ngspice include.
 
     python3 -m odiris.chain_cases > benches/chain_stimulus.sp
+    python3 -m odiris.chain_cases --found-only > benches/mismatch_chain_stimulus.sp
 
+The start-up search sets the trim code after the supply ramp; the cases then
+run at the code it found and at codes 15 and 16 loaded through the override.
 The pulse windows get a breakpoint every fine_ps so that the time step is
 fine only there; the rest of the run is limited by max_ps.
 """
 
 import argparse
+import math
 from dataclasses import dataclass
 
-RAMP_NS = 1000.0          # supply and reference ramp
-CAL_END_NS = 1800.0       # latches held clear, later the start-up search
-FIRST_WINDOW_NS = 2000.0
+RAMP_NS = 1000.0          # supply and reference ramp; rst_n is released at its end
+CLOCK_NS = 20.0           # the logic's 50 MHz clock
+SEARCH_CLOCKS = 128 + 5 * (8 + 31)   # wait, then settle and vote for each of five bits
+CAL_SETTLE_NS = 200.0     # after cal falls, before the first window
 WINDOW_NS = 60.0          # rearm low
 GAP_NS = 90.0             # rearm high between windows, for the AC coupling to settle
 PULSE_AT_NS = 10.0        # pulse start after rearm falls
 GC_HOLD_NS = 300.0        # rearm held after a gc edge
 EDGE_NS = 0.1             # control edges
+VALUE_LEAD_NS = 5.0       # override value set ahead of the override
 RISE_NS = 0.5             # photodiode pulse edges
 FLAT_NS = 1.0             # 1.5 ns FWHM with 0.5 ns edges
-DEFAULT_CODE = 16
-FINE_BEFORE_NS = 0.2     # fine steps around each pulse
+FINE_BEFORE_NS = 0.2      # fine steps around each pulse
 FINE_AFTER_NS = 4.5
-FINE_PS = 20.0           # breakpoint spacing in the pulse windows
-MAX_PS = 2000.0          # largest step elsewhere
+FINE_PS = 80.0            # breakpoint spacing in the pulse windows, from the step check
+MAX_PS = 2000.0           # largest step elsewhere
+
+
+def first_window_ns():
+    """First window start: the search's end, rounded up, plus the settling after cal."""
+    done = RAMP_NS + SEARCH_CLOCKS * CLOCK_NS
+    return math.ceil((done + CAL_SETTLE_NS) / 50.0) * 50.0
 
 
 @dataclass
@@ -31,13 +42,20 @@ class Case:
     name: str
     amplitude_ua: float = 0.0
     gc: int = 0
-    code: int = DEFAULT_CODE
+    override: int = None          # code loaded through the override; None keeps the code found
     disturbance_ua: float = 0.0   # a second, small pulse late in the window
     disturbance_at_ns: float = 8.0
 
 
-# Codes 16 and 15 leave residuals of +LSB/2 and -LSB/2 at nominal, so every stop case runs
-# at both to time each sign of the residual offset.
+def override_cases(code, gc):
+    amplitudes = (20.0, 63.0, 200.0) if gc else (2.0, 6.3, 20.0)
+    suffix = "_gc" if gc else ""
+    return [Case(f"{amplitude:g}uA{suffix}_code{code}", amplitude, gc=gc, override=code)
+            for amplitude in amplitudes]
+
+
+# Codes 15 and 16 leave residuals of -LSB/2 and +LSB/2 at nominal, so every stop case runs at
+# both as well to time each sign of the residual offset. The order changes gc only twice.
 SCHEDULE = [
     Case("2uA", 2.0),
     Case("6.3uA", 6.3),
@@ -45,12 +63,10 @@ SCHEDULE = [
     Case("0.5uA", 0.5),
     Case("none"),
     Case("1.1uA_disturbed", 1.1, disturbance_ua=0.4),
-    Case("2uA_code15", 2.0, code=15),
-    Case("6.3uA_code15", 6.3, code=15),
-    Case("20uA_code15", 20.0, code=15),
-    Case("20uA_gc_code15", 20.0, gc=1, code=15),
-    Case("63uA_gc_code15", 63.0, gc=1, code=15),
-    Case("200uA_gc_code15", 200.0, gc=1, code=15),
+    *override_cases(15, 0),
+    *override_cases(16, 0),
+    *override_cases(16, 1),
+    *override_cases(15, 1),
     Case("20uA_gc", 20.0, gc=1),
     Case("63uA_gc", 63.0, gc=1),
     Case("200uA_gc", 200.0, gc=1),
@@ -58,11 +74,13 @@ SCHEDULE = [
     Case("none_after_gc", gc=0),
 ]
 
+FOUND_ONLY = [case for case in SCHEDULE if case.override is None]
+
 
 def timeline(schedule):
     """Window start times, with rearm held GC_HOLD_NS after every gc change."""
     starts = []
-    t = FIRST_WINDOW_NS
+    t = first_window_ns()
     gc = 0
     for case in schedule:
         if case.gc != gc:
@@ -117,21 +135,27 @@ def write(schedule, fine_ps, max_ps, vdd="{vdd}"):
 
     rearm = [(0.0, 1)]
     gc = [(0.0, 0)]
-    cal = [(CAL_END_NS, 0)]
-    codes = []
-    code = DEFAULT_CODE
+    override = []
+    values = []
+    loaded = None
     for case, start in zip(schedule, starts):
         rearm += [(start, 0), (start + WINDOW_NS, 1)]
         if case.gc != gc[-1][1]:
             gc.append((start - GC_HOLD_NS, case.gc))
-        if case.code != code:
-            codes.append((start - GAP_NS / 2, case.code))
-            code = case.code
-    for name, initial, changes in (("rearm", 1, rearm[1:]), ("gc", 0, gc[1:]), ("cal", 1, cal)):
+        if case.override != loaded:
+            at = start - GAP_NS / 2
+            if case.override is None:
+                override.append((at, 0))
+            else:
+                values.append((at - VALUE_LEAD_NS, case.override))
+                override.append((at, 1))
+            loaded = case.override
+    for name, initial, changes in (("rearm", 1, rearm[1:]), ("gc", 0, gc[1:]), ("override", 0, override),
+                                   ("rst_n", 0, [(RAMP_NS, 1)])):
         lines.append(f"V{name} {name}_source 0 PWL({logic_pwl(initial, changes)})")
     for bit in range(5):
-        changes = [(time, (value >> bit) & 1) for time, value in codes]
-        lines.append(f"Vtrim{bit} trim{bit}_source 0 PWL({logic_pwl((DEFAULT_CODE >> bit) & 1, changes)})")
+        changes = [(time, (value >> bit) & 1) for time, value in values]
+        lines.append(f"Vvalue{bit} value{bit}_source 0 PWL({logic_pwl(0, changes)})")
 
     # breakpoints in the pulse windows
     marks = [(0.0, 0.0)]
@@ -168,8 +192,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--fine-ps", type=float, default=FINE_PS)
     parser.add_argument("--max-ps", type=float, default=MAX_PS)
+    parser.add_argument("--found-only", action="store_true",
+                        help="only the cases at the code found, for the mismatch chain")
     args = parser.parse_args()
-    print(write(SCHEDULE, args.fine_ps, args.max_ps), end="")
+    schedule = FOUND_ONLY if args.found_only else SCHEDULE
+    print(write(schedule, args.fine_ps, args.max_ps), end="")
 
 
 if __name__ == "__main__":

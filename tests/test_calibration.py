@@ -4,59 +4,53 @@ import numpy as np
 import pytest
 
 from odiris import calibration, spice
-from odiris.calibration import CalibrationError, falling_trip, majority, read_columns, search
+from odiris.calibration import CalibrationError, falling_trip, noise_source, read_columns, search_outcome
 
 CASES = Path(__file__).parent / "cases"
-LSB = 0.45e-3
+VDD = 1.2
 
 
-def comparator(offset):
-    """Decisions of an ideal trim whose trip rises one LSB a code.
+# SEARCH OUTCOME
 
-    offset is the trip at the middle of codes 15 and 16 with cal low; cal
-    lowers every trip by half an LSB.
-    """
-    def trip(code, cal):
-        return offset + (code - 15.5) * LSB - (LSB / 2 if cal else 0.0)
-
-    return trip, lambda code: trip(code, True) < 0
+def pins(codes, cal, done, step=10e-9):
+    """Pin waveforms for a sequence of codes, one sample each."""
+    time = np.arange(len(codes)) * step
+    trims = [np.array([VDD * (code >> bit & 1) for code in codes]) for bit in reversed(range(5))]
+    return time, trims, np.array(cal) * VDD, np.array(done) * VDD
 
 
-# SEARCH
-
-@pytest.mark.parametrize("offset, code", [(0.0, 15), (2.1 * LSB, 13), (-3.7 * LSB, 19), (0.2 * LSB, 15)])
-def test_search_lands_on_the_known_code(offset, code):
-    trip, decide = comparator(offset)
-    assert search(decide) == code
-    assert abs(trip(code, False)) <= LSB / 2
-
-
-def test_offsets_of_opposite_sign_move_the_code_opposite_ways():
-    assert search(comparator(+1e-3)[1]) < 15 < search(comparator(-1e-3)[1])
+def test_outcome_reads_the_code_msb_first():
+    # 0b10011 must read 19, not 25 as with the bus the other way round
+    time, trims, cal, done = pins([16] * 12 + [24, 20, 18, 19, 19], [1] * 16 + [0], [0] * 16 + [1], step=20e-9)
+    code, trials = search_outcome(time, trims, cal, done, VDD)
+    assert code == 19
+    assert trials == [16, 24, 20, 18, 19]
 
 
-def test_search_stops_at_the_ends_of_the_range():
-    assert search(comparator(20 * LSB)[1]) == 0
-    assert search(comparator(-20 * LSB)[1]) == 31
+def test_outcome_needs_cal_to_fall_once():
+    time, trims, cal, done = pins([16] * 12, [1] * 12, [0] * 12, step=20e-9)
+    with pytest.raises(CalibrationError):
+        search_outcome(time, trims, cal, done, VDD)
+    time, trims, cal, done = pins([16] * 12, [1] * 8 + [0, 1, 0, 0], [0] * 8 + [1] * 4, step=20e-9)
+    with pytest.raises(CalibrationError):
+        search_outcome(time, trims, cal, done, VDD)
 
 
-def test_search_tries_each_bit_once_from_the_top():
-    tried = []
-    search(lambda code: tried.append(code) or False)
-    assert tried == [16, 8, 4, 2, 1]
+def test_outcome_needs_cal_high_at_the_reset():
+    time, trims, cal, done = pins([16] * 12, [0] * 12, [1] * 12, step=20e-9)
+    with pytest.raises(CalibrationError):
+        search_outcome(time, trims, cal, done, VDD)
 
 
-# MAJORITY
+# NOISE SOURCE
 
-def test_majority_of_31():
-    assert majority([True] * 16 + [False] * 15)
-    assert not majority([True] * 15 + [False] * 16)
-    assert majority([False] * 15 + [True] * 16)
-
-
-def test_majority_refuses_an_even_count():
-    with pytest.raises(ValueError):
-        majority([True, False])
+def test_noise_source_of_a_first_order_band():
+    # 10 nV/sqrt(Hz) through a gain of 100 and a 100 MHz pole: noise bandwidth pi/2 times the pole
+    density, gain, bandwidth = 10e-9, 100.0, np.pi / 2 * 100e6
+    rms, found, step = noise_source(density, (gain * density) ** 2 * bandwidth, gain)
+    assert rms == pytest.approx(density * np.sqrt(bandwidth))
+    assert found == pytest.approx(bandwidth)
+    assert step == pytest.approx(1 / (2 * bandwidth))
 
 
 # TRIP FROM A SWEEP
@@ -101,5 +95,5 @@ def test_main_fails_without_the_netlist(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert calibration.main() == 1
+    assert calibration.main([]) == 1
     assert "error" in capsys.readouterr().out

@@ -1,7 +1,7 @@
 import pytest
 
 from odiris import chain
-from waves import NOMINAL, VDD, chain_waves, crossing_slope_of, write_wrdata
+from waves import FULL, NOMINAL, STOPS, VDD, chain_waves, crossing_slope_of, loaded, write_wrdata
 
 
 def judged(cases):
@@ -10,10 +10,18 @@ def judged(cases):
 
 
 def test_nominal_run_has_no_errors_and_known_walk():
-    windows, errors, outside = judged(NOMINAL)
+    windows, errors, outside = judged(FULL)
     assert (errors, outside) == (0, 0)
     assert chain.missing_cases(windows) == []
     assert chain.walk_ps(windows) == pytest.approx(60.0, abs=0.5)
+
+
+def test_found_segment_alone_is_enough_for_the_mismatch_chain():
+    windows, errors, _ = judged(NOMINAL)
+    assert errors == 0
+    assert chain.missing_cases(windows, [chain.FOUND]) == []
+    assert chain.walk_ps(windows, [chain.FOUND]) == pytest.approx(60.0, abs=0.5)
+    assert chain.walk_ps(windows) is None
 
 
 def test_delays_are_stop_minus_pulse_start():
@@ -34,28 +42,77 @@ def test_latest_and_earliest_stop_found_wherever_they_stand():
     for cases in (early_first, late_first):
         windows, errors, _ = judged(cases)
         assert errors == 0
-        assert chain.walk_ps(windows) == pytest.approx(800.0, abs=0.5)
+        assert chain.walk_ps(windows, [chain.FOUND]) == pytest.approx(800.0, abs=0.5)
 
 
-def with_code(cases, code, shift):
-    return [(a, gc, None if d is None else d + shift, lead, code) for a, gc, d, lead in cases]
+def widened(cases, extra=40e-12):
+    """The cases with the 2 uA stop extra later."""
+    return [(a, gc, None if d is None else d + (extra if a == 2e-6 else 0.0), lead) for a, gc, d, lead in cases]
 
 
-def test_walk_is_the_worst_code_not_the_spread_across_codes():
+def test_walk_is_the_worst_segment_not_the_spread_across_segments():
     # code 15 runs 300 ps later with a 90 ps spread, code 16 with a 60 ps spread
-    wide = [(a, gc, None if d is None else d + (40e-12 if a == 2e-6 else 0.0), lead)
-            for a, gc, d, lead in NOMINAL]
-    for cases in (NOMINAL + with_code(wide, 15, 300e-12), with_code(wide, 15, 300e-12) + NOMINAL):
+    late = loaded(widened(STOPS), 15, 300e-12)
+    for cases in (NOMINAL + late + loaded(STOPS, 16), late + loaded(STOPS, 16) + NOMINAL):
         windows, errors, _ = judged(cases)
         assert errors == 0
+        assert chain.segment_walks(windows) == pytest.approx({"found": 60.0, "code 15": 90.0, "code 16": 60.0},
+                                                             abs=0.5)
         assert chain.walk_ps(windows) == pytest.approx(90.0, abs=0.5)
 
 
-def test_code_without_every_stop_case_voids_walk():
-    partial = with_code(NOMINAL[:2], 15, 0.0)
-    windows, errors, _ = judged(NOMINAL + partial)
+def found_at(cases, code):
+    return [case[:4] + (code,) for case in cases]
+
+
+@pytest.mark.parametrize("code", [15, 16])
+def test_found_code_equal_to_a_loaded_code_stays_its_own_segment(code):
+    # the search found the loaded code itself; the loaded segment runs 300 ps later, 90 ps wide
+    cases = found_at(NOMINAL, code) + loaded(widened(STOPS), 15, 300e-12) + loaded(STOPS, 16, -200e-12)
+    windows, errors, _ = judged(cases)
     assert errors == 0
+    assert chain.search_code(windows) == code
+    walks = chain.segment_walks(windows)
+    assert walks == pytest.approx({"found": 60.0, "code 15": 90.0, "code 16": 60.0}, abs=0.5)
+    assert chain.walk_ps(windows) == pytest.approx(90.0, abs=0.5)
+
+
+def test_found_segment_is_timed_against_itself():
+    # a found segment 80 ps wide beside two narrow loaded ones sets the walk
+    cases = widened(NOMINAL, 30e-12) + loaded(STOPS, 15, 500e-12) + loaded(STOPS, 16, -500e-12)
+    windows, errors, _ = judged(cases)
+    assert errors == 0
+    assert chain.walk_ps(windows) == pytest.approx(80.0, abs=0.5)
+
+
+def test_segment_without_every_stop_case_voids_walk():
+    partial = loaded(STOPS[:2], 15)
+    windows, errors, _ = judged(NOMINAL + partial + loaded(STOPS, 16))
+    assert errors == 0
+    assert chain.segment_walks(windows)["code 15"] is None
     assert chain.walk_ps(windows) is None
+    assert "20 uA with gc on at code 15" in chain.missing_cases(windows)
+
+
+def test_missing_loaded_segment_is_reported():
+    windows, _, _ = judged(NOMINAL + loaded(STOPS, 15))
+    assert chain.walk_ps(windows) is None
+    assert chain.missing_cases(windows) == [f"{a:g} uA with gc {'on' if gc else 'off'} at code 16"
+                                            for a, gc in chain.STOP_CASES]
+
+
+def test_found_windows_that_disagree_give_no_search_code():
+    cases = found_at(NOMINAL[:4], 13) + found_at(NOMINAL[4:], 14)
+    windows, _, _ = judged(cases)
+    assert chain.search_code(windows) is None
+
+
+def test_window_with_cal_high_counts():
+    cases = list(FULL)
+    cases[1] = cases[1][:4] + (16, None, 0, 1)
+    windows, errors, _ = judged(cases)
+    assert errors == 1
+    assert windows[1].verdict == "cal high in the window"
 
 
 def test_arming_margin_is_timing_edge_minus_arm():
@@ -87,8 +144,8 @@ def test_near_threshold_stop_must_be_on_time():
 
 
 def test_missing_case_is_reported():
-    windows, _, _ = judged(NOMINAL[:-1])
-    assert chain.missing_cases(windows) == ["0 uA with gc on"]
+    windows, _, _ = judged(NOMINAL[:-1] + FULL[len(NOMINAL):])
+    assert chain.missing_cases(windows) == ["0 uA with gc on at the found code"]
 
 
 def test_slope_is_the_smallest_over_the_stop_cases():
@@ -120,26 +177,45 @@ def test_swapped_gain_stage_inputs_void_the_slope():
     assert "first lobe is not positive" in windows[0].slope_error
 
 
-def run_main(folder, monkeypatch, capsys, cases):
+def run_main(folder, monkeypatch, capsys, cases, argv=()):
     """Run the post script on synthetic waveforms, or on none when cases is None."""
     if cases is not None:
         write_wrdata(folder / chain.FILE, chain_waves(cases), chain.VECTORS)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    code = chain.main()
+    code = chain.main(list(argv))
     return code, capsys.readouterr().out
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    code, out = run_main(tmp_path, monkeypatch, capsys, NOMINAL)
+    cases = NOMINAL + loaded(widened(STOPS), 15, 300e-12) + loaded(STOPS, 16)
+    code, out = run_main(tmp_path, monkeypatch, capsys, cases)
     assert code == 0
+    assert "search_code = 16" in out
     assert "stop_errors = 0" in out
-    assert "walk_ps = 60.0" in out
+    assert "walk_found_ps = 60.0" in out
+    assert "walk_code15_ps = 90.0" in out
+    assert "walk_code16_ps = 60.0" in out
+    assert "walk_ps = 90.0" in out
     assert "slope_mv_per_ns = 2.70" in out
 
 
+def test_main_found_only(tmp_path, monkeypatch, capsys):
+    code, out = run_main(tmp_path, monkeypatch, capsys, NOMINAL, ["--found-only"])
+    assert code == 0
+    assert "walk_ps = 60.0" in out
+    assert "walk_code15_ps" not in out
+
+
+def test_main_fails_when_a_loaded_segment_did_not_run(tmp_path, monkeypatch, capsys):
+    code, out = run_main(tmp_path, monkeypatch, capsys, NOMINAL)
+    assert code == 1
+    assert "at code 15" in out
+    assert "walk_ps" not in out
+
+
 def test_main_prints_errors_but_no_walk_when_a_stop_is_missed(tmp_path, monkeypatch, capsys):
-    cases = list(NOMINAL)
+    cases = list(FULL)
     cases[7] = (200e-6, 1, None, 0)
     code, out = run_main(tmp_path, monkeypatch, capsys, cases)
     assert code == 0
@@ -162,24 +238,24 @@ def test_main_fails_when_a_case_did_not_run(tmp_path, monkeypatch, capsys):
 
 
 def test_main_fails_without_the_gain_stage_inputs(tmp_path, monkeypatch, capsys):
-    waves = chain_waves(NOMINAL)
+    waves = chain_waves(FULL)
     names = [name for name in chain.VECTORS if name != "trimn"]
     write_wrdata(tmp_path / chain.FILE, waves, names)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert chain.main() == 1
+    assert chain.main([]) == 1
     out = capsys.readouterr().out
     assert "columns, expected" in out
     assert "slope_mv_per_ns =" not in out
 
 
 def test_main_prints_no_slope_when_a_crossing_is_garbled(tmp_path, monkeypatch, capsys):
-    waves = chain_waves(NOMINAL)
+    waves = chain_waves(FULL)
     waves["trimp"] = waves["trimn"] + 1e-3
     write_wrdata(tmp_path / chain.FILE, waves, chain.VECTORS)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert chain.main() == 0
+    assert chain.main([]) == 0
     out = capsys.readouterr().out
     assert "slope_mv_per_ns not formed" in out
     assert "slope_mv_per_ns =" not in out
