@@ -30,9 +30,10 @@ MARGIN_NS = 200.0
 # DC passes that narrow a trip: half-width and step, in volts
 PASSES = [(15e-3, 0.5e-3), (0.3e-3, 10e-6), (12e-6, 0.2e-6)]
 
-# noise: the comparator's third stage is still linear at the found code
+# noise: the comparator's third stage is still linear within a few LSB of the trip
 NOISE_OUTPUT = "v(xcomparator.s3p, xcomparator.s3n)"
 NOISE_FLAT_HZ = 10e6                   # the gain and the white density are read here
+NOISE_CODE = 16                        # mid-range; the noise hardly moves with the code
 
 DECK = """\
 Calibration: shaper, timing comparator and bias
@@ -96,7 +97,11 @@ def logic_controls(logic=LOGIC):
     lines.append("Voverride override_source 0 0")
     lines += [f"Vvalue{bit} value{bit}_source 0 0" for bit in range(BITS)]
     lines.append(COSIM.read_text())
-    lines.append(f'.model offset_search d_cosim simulation="ivlng" sim_args=["{logic}"] delay=0.2n')
+    # A 1 ns output delay with steps no longer than it lets d_cosim pass every output straight on.
+    # With 0.2 ns it cut back the step in which an output came, and when the noise kept the
+    # comparator moving ngspice then stepped behind the logic's time, which the Icarus shim
+    # reports as a time reversal.
+    lines.append(f'.model offset_search d_cosim simulation="ivlng" sim_args=["{logic}"] delay=1n')
     return "\n".join(lines) + "\n"
 
 
@@ -147,15 +152,26 @@ def search_outcome(time, trims, cal, done, vdd):
 
 
 def noise_source(density, total, gain):
-    """Sigma and sample step of a random source that stands for the input noise.
+    """Input-referred rms noise and its noise bandwidth.
 
     density is the input-referred white density (V/sqrt(Hz)), total the
     integrated output noise (V^2) and gain the low-frequency gain to that
-    output. A value held for a step ts has a noise bandwidth of 1/(2 ts).
+    output.
     """
     rms = np.sqrt(total) / gain
-    bandwidth = rms ** 2 / density ** 2
-    return rms, bandwidth, 1 / (2 * bandwidth)
+    return rms, rms ** 2 / density ** 2
+
+
+def random_source(rms):
+    """A random differential that the logic samples as it would sample the input noise.
+
+    The noise decorrelates within a nanosecond, far inside the 20 ns between
+    samples, so every sample sees an independent draw of the full rms. One
+    draw a clock period gives exactly that, changing 10 ns ahead of each
+    rising edge so that the comparator settles. A draw at the noise
+    bandwidth would put a breakpoint every 0.7 ns and cost minutes.
+    """
+    return f"0 TRRANDOM(2 {CLOCK_NS}n 0 {rms:.4g} 0)"
 
 
 class Bench:
@@ -183,7 +199,7 @@ class Bench:
         """Run the start-up logic on the blocks; returns the code found and the trial codes."""
         stop = RESET_NS + SEARCH_CLOCKS * CLOCK_NS + MARGIN_NS
         vectors = "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(done)"
-        analysis = f"save {vectors}\ntran 1n {stop}n 0 2n\nwrdata DATA {vectors}"
+        analysis = f"save {vectors}\ntran 1n {stop}n 0 1n\nwrdata DATA {vectors}"
         data = self.simulate(deck(logic_controls(), analysis, differential), 7)
         if data[-1, 0] < stop * 1e-9 * 0.999:
             raise CalibrationError(f"the search run ended at {data[-1, 0] * 1e9:.1f} ns")
@@ -191,7 +207,7 @@ class Bench:
         return search_outcome(data[:, 0], trims, data[:, 11], data[:, 13], self.vdd)
 
     def noise(self, code):
-        """Input-referred noise with cal high at a code: (rms in V, noise bandwidth in Hz, step in s)."""
+        """Input-referred noise with cal high at a code: (rms in V, noise bandwidth in Hz)."""
         analysis = (f"noise {NOISE_OUTPUT} Vdif dec 40 1k 20g\n"
                     "setplot noise1\nwrdata DATA onoise_spectrum inoise_spectrum")
         text = deck(fixed_controls(code, True, self.vdd), analysis, "0 ac 1",
@@ -223,9 +239,8 @@ def main(argv=None):
     bench = Bench(folder, vdd)
     try:
         if args.noisy:
-            quiet, _ = bench.search()
-            rms, bandwidth, step = bench.noise(quiet)
-            code, trials = bench.search(f"0 TRRANDOM(2 {step:.4g} 0 {rms:.4g} 0)")
+            rms, bandwidth = bench.noise(NOISE_CODE)
+            code, trials = bench.search(random_source(rms))
             residual = bench.trip(code, False)
         else:
             before = (bench.trip(15, False) + bench.trip(16, False)) / 2
@@ -236,10 +251,8 @@ def main(argv=None):
         return 1
     print("trial codes: " + " ".join(map(str, trials)))
     if args.noisy:
-        print(f"search code without noise: {quiet}")
         print(f"noise_rms_uv = {rms * 1e6:.2f}")
         print(f"noise_bandwidth_mhz = {bandwidth * 1e-6:.1f}")
-        print(f"noise_step_ns = {step * 1e9:.4f}")
         print(f"search_code_noisy = {code}")
         print(f"offset_noisy_signed_mv = {residual * 1e3:.4f}")
         print(f"offset_noisy_mv = {abs(residual) * 1e3:.4f}")

@@ -28,7 +28,7 @@ FLAT_NS = 1.0             # 1.5 ns FWHM with 0.5 ns edges
 FINE_BEFORE_NS = 0.2      # fine steps around each pulse
 FINE_AFTER_NS = 4.5
 FINE_PS = 80.0            # breakpoint spacing in the pulse windows, from the step check
-MAX_PS = 2000.0           # largest step elsewhere
+MAX_PS = 5000.0           # largest step elsewhere
 
 
 def first_window_ns():

@@ -47,10 +47,13 @@ def test_outcome_needs_cal_high_at_the_reset():
 def test_noise_source_of_a_first_order_band():
     # 10 nV/sqrt(Hz) through a gain of 100 and a 100 MHz pole: noise bandwidth pi/2 times the pole
     density, gain, bandwidth = 10e-9, 100.0, np.pi / 2 * 100e6
-    rms, found, step = noise_source(density, (gain * density) ** 2 * bandwidth, gain)
+    rms, found = noise_source(density, (gain * density) ** 2 * bandwidth, gain)
     assert rms == pytest.approx(density * np.sqrt(bandwidth))
     assert found == pytest.approx(bandwidth)
-    assert step == pytest.approx(1 / (2 * bandwidth))
+
+
+def test_random_source_draws_once_a_clock():
+    assert calibration.random_source(0.2e-3) == "0 TRRANDOM(2 20.0n 0 0.0002 0)"
 
 
 # TRIP FROM A SWEEP
