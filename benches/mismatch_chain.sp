@@ -5,6 +5,12 @@ Odiris chain under mismatch: start-up search and every pulse case at the code fo
 .include $ROOT/benches/mismatch_chain_stimulus.sp
 .model offset_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/offset_search_cosim.vvp"] delay=0.2n
 
+* KLU gives the chain's figures in three quarters of SPARSE's time. The DC sweeps of the trim and
+* calibration benches stall under it at ss_cold, so only the chains use it.
+* ngspice cuts trtol to 1 once a deck holds XSPICE devices, which took 40% more time steps for the
+* same walk (0.1 ps apart), so the chains keep the default of 7 that every other bench uses.
+.option klu xtrtol=7
+
 Varm_th arm_th_source 0 0.2
 
 .control

@@ -3,9 +3,6 @@ TIA and replica: output noise to 1 GHz referred to the photodiode current, both 
 * FRONT END AND ITS LOAD
 .include $ROOT/benches/tia_frontend.sp
 
-* ngspice runs no .noise under KLU, which the configuration sets for every deck
-.option sparse
-
 Vdd vdd 0 {vdd}
 Vgc_on gc_on 0 {vdd}
 Vgc_off gc_off 0 0

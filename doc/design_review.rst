@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading it against the
 specification and working concrete cases through it. Every finding below has its failing
-case, the fix the design now carries, and the run or test that covers it. A run marked
-*later* does not exist yet and stands in ``signoff/pending``.
+case, the fix the design now carries, and the run or test that covers it.
 
 Serious findings
 ----------------
@@ -24,8 +23,9 @@ Serious findings
      - High
      - The DAC current enters the differentiator's rppd return resistors, so the LSB is
        I R and spreads only with rppd. Offset-binary code, half-LSB shift during ``cal``.
-     - ``trim`` at every corner (range, LSB, DNL, half-LSB error). ``calibration`` under
-       mismatch: *later*.
+     - ``trim`` at every corner (range, LSB, DNL, half-LSB error). ``calibration``: the
+       search in SystemVerilog through d_cosim on 10 seeds at every corner (rows ``offset``
+       and ``search_residual``).
    * - R2
      - With gain control on, the TIA's own loop gain is about 0.11 and has no crossover,
        so its phase margin had no value.
@@ -56,8 +56,9 @@ Serious findings
      - Medium
      - Walk re-split, and the chain repeats the 2 uA pulse at the two trim codes around
        zero, so both signs of a half-LSB residual are timed.
-     - ``chain`` at every corner; the chain after the start-up search and on mismatch
-       seeds: *later*.
+     - ``chain`` at every corner, after the start-up search, at the code found and at
+       codes 15 and 16; ``mismatch_chain`` on 4 seeds at ss_hot and ss_cold (row
+       ``walk_mismatch``).
    * - R6
      - A ``gc`` edge under mismatch stepped the TIA output by 0.9 A dVos, armed the
        AC-coupled arming comparator and fired ``stop`` without light.
@@ -65,18 +66,19 @@ Serious findings
      - ``rearm`` is a level held while ``gc`` changes and for 300 ns after, ``cal``
        holds the latches clear, AC coupling of 20 to 45 ns.
      - ``chain`` changes ``gc`` both ways inside the run, followed by empty windows;
-       the same on mismatch seeds: *later*.
+       ``mismatch_chain`` does the same on 4 seeds at ss_hot and ss_cold (row
+       ``mismatch_stop_errors``).
    * - R7
      - Small input pairs gave 75 to 105 mV rms of gc-on offset at the TIA output.
      - High
      - Input pairs sized by capacitive matching and for sigma(dVos) of 1.5 mV or less.
-     - Mismatch run of the gc-on TIA output offset: *later*.
+     - ``offset_gc_on`` on 10 seeds at every corner (row ``offset_gc_on``).
    * - R8
      - The search could decide before the analog had settled.
      - Medium
      - ``rst_n`` released once the supply is in range, 128-clock wait.
-     - ``startup`` at every corner; ``chain`` starts from the supply ramp; ``rtl``
-       reset test: *later*.
+     - ``startup`` at every corner; ``chain`` starts from the supply ramp and releases
+       ``rst_n`` at its end; the ``rtl`` reset test (row ``logic_bench``).
    * - R9
      - Calibration on the whole circuit, a fault rerunning the offset row and a global
        5 ps step did not fit the CI time.
@@ -116,7 +118,8 @@ Lesser findings
      - ``chain`` (``arm_margin_ps``), ``latch``, ``arming``.
    * - ``crossing`` sits within 0.1 mV of its trip point late in the search.
      - Two synchroniser flip-flops, two clocks a decision.
-     - ``rtl`` with asynchronous edges: *later*.
+     - ``rtl`` with asynchronous and near-threshold ``crossing`` edges (rows
+       ``logic_bench`` and ``logic_cases``).
 
 Second review
 -------------
@@ -150,14 +153,15 @@ A second reading of the plan found five more cases.
      - During ``cal`` series switches isolate the gates and return resistors from the
        differentiator capacitors, whose side is shorted. The trim acts alike in
        calibration and operation.
-     - ``trim`` half-LSB run with ``cal`` high; ``calibration``: *later*.
+     - ``trim`` half-LSB run with ``cal`` high; ``calibration`` through d_cosim.
    * - S3
      - The residual offset costs about 40 ps at 2 uA, and a nominal chain sees only one
        sign of it.
      - Medium
-     - The chain repeats the 2 uA pulse at codes 15 and 16, the two half-LSB residuals
-       of opposite sign. Mismatch-seed chain runs: *later*.
-     - ``chain`` walk.
+     - The chain runs every stop case at the code found and again at codes 15 and 16,
+       the two half-LSB residuals of opposite sign, and ``mismatch_chain`` at the codes
+       that four seeds find at ss_hot and ss_cold.
+     - ``chain`` walk at every corner, ``mismatch_chain`` walk (row ``walk_mismatch``).
    * - S4
      - The residual budget came to 0.3125 mV at a 0.50 mV LSB, over the 0.3 mV limit.
      - Medium
@@ -169,8 +173,10 @@ A second reading of the plan found five more cases.
        a code near the trip point in about 16% of start-ups.
      - Medium
      - Decide each bit by a majority of 31 samples, and add the remaining noise from
-       ``.noise`` to the residual. Not built yet: the search logic comes later.
-     - ``rtl`` with a randomly toggling ``crossing``: *later*.
+       ``.noise`` to the residual.
+     - ``rtl`` with a randomly toggling ``crossing``; ``calibration_noisy`` adds the
+       gain-stage input's noise from ``.noise`` as a seeded random source at tt (row
+       ``offset_noisy``).
 
 Review of the amendment
 -----------------------

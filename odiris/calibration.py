@@ -40,7 +40,7 @@ Calibration: shaper, timing comparator and bias
 .include {header}
 .include {netlist}
 .option method=gear reltol=1e-4
-{options}
+
 * SUPPLY AND REFERENCE CURRENT
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 50u
@@ -105,9 +105,9 @@ def logic_controls(logic=LOGIC):
     return "\n".join(lines) + "\n"
 
 
-def deck(controls, analysis, differential="0", options=""):
+def deck(controls, analysis, differential="0"):
     return DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       options=options, differential=differential, controls=controls, analysis=analysis)
+                       differential=differential, controls=controls, analysis=analysis)
 
 
 def read_columns(path):
@@ -210,8 +210,7 @@ class Bench:
         """Input-referred noise with cal high at a code: (rms in V, noise bandwidth in Hz)."""
         analysis = (f"noise {NOISE_OUTPUT} Vdif dec 40 1k 20g\n"
                     "setplot noise1\nwrdata DATA onoise_spectrum inoise_spectrum")
-        text = deck(fixed_controls(code, True, self.vdd), analysis, "0 ac 1",
-                    "* ngspice runs no .noise under KLU, which the header may set\n.option sparse\n")
+        text = deck(fixed_controls(code, True, self.vdd), analysis, "0 ac 1")
         data = self.simulate(text, 2)
         frequency, output, referred = data[:, 0], data[:, 1], data[:, 3]
         if frequency[-1] < 19e9 or np.any(referred <= 0):

@@ -48,8 +48,6 @@ Model: front end, differentiator and preamp in small signal, gain control {setti
 .include {netlist}
 .include {root}/cells/odiris.spice
 .include {root}/benches/harness.sp
-* ngspice runs no .noise under KLU, which the header may set
-.option sparse
 
 * BOARD
 Vsupply vdd_source 0 {{vdd}}

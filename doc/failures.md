@@ -285,3 +285,40 @@ or extracted layout).
 - **Overdrive delay of 67 ps at ss_hot (schematic).** The 2 uA stop trailed the 20 uA stop
   because the comparator needed about 0.2 mV past its trip. Two more gain-of-two stages cut it to
   42 ps.
+
+## Start-up search and model
+
+- **Chain of 15.5 CPU minutes at tt (extracted TIA and replica).** With the start-up search and
+  the override segments the chain grew from 14 to 20 timed pulse windows. ngspice's default
+  SPARSE solver and 20 ps breakpoints gave 930 s for the old chain alone. KLU gave the same
+  figures in 669 s, and 80 ps breakpoints with a 5 ns largest step moved the walk by 0.3 ps
+  against both halved, so the new chain took about 850 s, and a whole signoff run 31 minutes.
+  The rest came from ngspice itself: it cuts trtol from 7 to 1 once a deck holds XSPICE devices
+  (the logic's bridges), which made the truncation error limit every pulse window (about 550
+  time points in 4.7 ns). With `xtrtol=7` the chains keep the tolerance of every other bench.
+  The chain at tt fell to 583 s and a mismatch sample at ss_hot from 460 to 276 s, and the walk
+  moved by 0.4 and 0.1 ps.
+- **An analog clock for the search logic (schematic).** A PULSE source of 50 MHz put a
+  breakpoint on every edge, and each breakpoint cuts ngspice's next step to a tenth: 12,608 time
+  points for the 6.5 us search against 300 without it. The clock now runs inside Icarus and never
+  enters an analog block.
+- **KLU for every deck.** ngspice runs no noise analysis under KLU, and with KLU the DC sweeps of
+  `trim` and of one `calibration` sample stalled at ss_cold ("timestep too small" at the
+  reference current node), which voided the trim range there and with it the planted trim
+  fault. Only the two chain decks set KLU now, and every other bench keeps SPARSE.
+- **Time reversal in the noisy calibration (schematic).** With a 0.2 ns output delay of the logic,
+  d_cosim cut back the step in which an output change arrived, the noise kept the comparator
+  switching, and ngspice stepped back behind the logic's time ("time reversal in Icarus Shim
+  VPI"), which voids the run. The calibration's logic now has a 1 ns output delay with steps of
+  at most 1 ns.
+- **Noise source at the noise bandwidth (schematic).** A random source stepping every 0.69 ns
+  cost more than 5 CPU minutes a sample. One draw a clock, changing 10 ns before each rising
+  edge, gives every sample of `crossing` an independent draw of the full rms.
+- **A majority fault that the first logic testbench missed.** Leaving the deciding clock's vote
+  out of the count passed a bench whose comparator model never sat on a threshold. The bench now
+  runs 64 searches with a trial code exactly on the threshold, where each sample reads high with
+  probability one half, and catches it (the planted fault `last_vote_dropped`).
+- **jitter with gain control on (model, stretch, open).** 38 to 76 ps rms at 20 uA against
+  15 ps. The 20 uA return with gain control on gives a tenth of the gc-off signal at the select,
+  and the shaper's own floor (about 8 nV/rtHz at the gain-stage input, from its return resistors
+  and gain stage) then dominates. No attempt was made, as the row is a stretch row.
