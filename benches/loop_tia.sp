@@ -6,6 +6,10 @@ TIA loops: differential and common-mode phase margins with gain control off and 
 * T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(return)/v(forward) and Ti = -i(return)/i(forward).
 * Differential loops are opened at both feedback ends together with antiphase injection.
 
+* SOLVER
+* KLU gives this bench's figures unchanged in about half of SPARSE's time.
+.option klu
+
 * FRONT END AND ITS LOAD
 .include $ROOT/benches/tia_frontend.sp
 

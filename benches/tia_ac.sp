@@ -3,6 +3,10 @@ TIA and replica: transimpedance, bandwidth, replica share, group delay and selec
 * FRONT END AND ITS LOAD
 .include $ROOT/benches/tia_frontend.sp
 
+* SOLVER
+* KLU gives this bench's figures unchanged in about half of SPARSE's time.
+.option klu
+
 Vdd vdd 0 {vdd}
 Vgc_on gc_on 0 {vdd}
 Vgc_off gc_off 0 0

@@ -27,7 +27,7 @@ RISE_NS = 0.5             # photodiode pulse edges
 FLAT_NS = 1.0             # 1.5 ns FWHM with 0.5 ns edges
 FINE_BEFORE_NS = 0.2      # fine steps around each pulse
 FINE_AFTER_NS = 4.5
-FINE_PS = 80.0            # breakpoint spacing in the pulse windows, from the step check
+FINE_PS = 160.0           # breakpoint spacing in the pulse windows, from the step check
 MAX_PS = 5000.0           # largest step elsewhere
 
 
@@ -158,13 +158,14 @@ def write(schedule, fine_ps, max_ps, vdd="{vdd}"):
         lines.append(f"Vvalue{bit} value{bit}_source 0 PWL({logic_pwl(0, changes)})")
 
     # breakpoints in the pulse windows
+    # A disturbance late in a window is only counted, never timed, so it gets no marks.
     marks = [(0.0, 0.0)]
     step = fine_ps * 1e-3
     for case, start in zip(schedule, starts):
         if case.amplitude_ua <= 0:
             continue
         t0 = start + PULSE_AT_NS - FINE_BEFORE_NS
-        t1 = start + PULSE_AT_NS + FINE_AFTER_NS + (case.disturbance_at_ns if case.disturbance_ua else 0.0)
+        t1 = start + PULSE_AT_NS + FINE_AFTER_NS
         count = int(round((t1 - t0) / step))
         marks += [(t0 + index * step, 0.0) for index in range(count + 1)]
     lines.append(f"Vmarks marks 0 PWL({pwl(marks)})")

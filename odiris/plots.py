@@ -21,8 +21,8 @@ COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold":
 SIZE = (6.4, 4.0)
 DPI = 80
 
-WINDOW = re.compile(r"^window [\d.]+ ns: (?P<amplitude>[\d.]+) uA, gc (?P<gc>on|off), code (?P<code>\d+), "
-                    r"1 stop, delay (?P<delay>[\d.]+) ns.*?(segment (?P<segment>[\w ]+?))?: ok$")
+WINDOW = re.compile(r"^window [\d.]+ ns: (?P<amplitude>[\d.]+) uA, gc (?P<gc>on|off), code (?P<code>\d+)"
+                    r"(?: (?P<how>found|loaded))?, 1 stop, delay (?P<delay>[\d.]+) ns.*: ok$")
 
 
 class PlotError(RuntimeError):
@@ -88,7 +88,7 @@ def stop_delays(folder):
     for line in path.read_text().splitlines():
         match = WINDOW.match(line)
         if match:
-            segment = match["segment"] or f"code {match['code']}"
+            segment = f"code {match['code']} found" if match["how"] == "found" else f"code {match['code']}"
             rows.append((segment, match["gc"], float(match["amplitude"]), float(match["delay"]) * 1e3))
     if not rows:
         raise PlotError(f"no timed window in {path}")

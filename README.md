@@ -7,7 +7,8 @@ edge does not move with amplitude while the chain stays linear. A replica of the
 parallel at the input takes nine tenths of the current when gain control is on, which folds
 the 40 dB input range (2 to 200 uA) into 20 dB (8 to 80 mV). With gain control on, the timing
 and arming paths read the replica's outputs through an output select, because the replica's
-output carries only a tenth of the two amplifiers' difference.
+output carries only a tenth of the two amplifiers' difference. After every reset a start-up
+search in SystemVerilog (`rtl/offset_search.sv`) trims the timing comparator's offset.
 
 ```
             +-------+ outp/outn  +--------+ selp/seln +--------+ shp/shn +-----------+ crossing +-------+
@@ -24,100 +25,38 @@ output carries only a tenth of the two amplifiers' difference.
 ## Quick start
 
 ```
-make chain    # whole chain at typical: every case, its stop time, the walk and the arming margin
+make chain    # whole chain at typical: the start-up search, every case, its stop time and the walk
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-Both commands install the Python packages they need (numpy, scipy, pytest) first and build
-the drawn cells (`make layout`) before they simulate. The machine must have ngspice 45, Magic,
-KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command, which runs every bench at every corner and holds
+Both commands install the Python packages they need (numpy, scipy, pytest, matplotlib) first,
+and build the drawn cells (`make layout`) and the logic for d_cosim (`make cosim`) before they
+simulate. The machine must have ngspice 45 with its Icarus bridge (`ivlng.vpi`), Icarus Verilog,
+Magic, KLayout with its Python module (`$PYTHON_EXE`), Yosys, OpenROAD with the flow scripts in
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command, which runs every bench at every corner and holds
 each figure to the specification. Only a run whose last line reads `SIGNOFF PASS` is signed
 off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is
 not met and every part that is not built, each with its reason.
 
-## Results
+## Status
 
-Figures from `signoff run signoff/odiris.toml` on the tree as committed, 2026-12-20. The TIA
-and the replica are simulated on their extracted layouts (capacitance only), and every other
-block on its schematic with junction areas and the estimated wire loads of `cells/odiris.spice`.
-Mismatch rows give the range over 10 fixed-seed samples a corner. The limits are the
-specification's, except the rows marked as the project's own.
+`doc/datasheet.md` gives every row at every corner with its view and the run that made it, and
+the main curves. In short, on the committed tree:
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | status |
-|---|---|---|---|---|---|---|---|
-| transimpedance (Ohm) | 3200 to 4800 | 3848 | 4208 | 4237 | 3487 | `tia_ac` | met |
-| bandwidth (MHz) | at least 250 | 370.2 | 287.5 | 344.0 | 458.6 | `tia_ac` | met |
-| input noise, gc off (nA) | at most 150 | 136.2 | 130.2 | 118.1 | 144.6 | `tia_noise` | met |
-| TIA phase margin, worse setting (deg) | at least 55 | 61.7 | 66.5 | 63.5 | 57.4 | `loop_tia` | met |
-| TIA common-mode margin (deg) | at least 55 | 94.3 | 97.2 | 94.8 | 93.1 | `loop_tia` | met |
-| replica phase margin, gc on (deg) | at least 55 | 84.2 | 87.0 | 89.5 | 79.3 | `loop_replica` | met |
-| replica common-mode margin (deg) | at least 55 | 77.9 | 78.1 | 77.9 | 77.9 | `loop_replica` | met |
-| start-up settling (ns) | at most 1000 | 181.7 | 276.5 | 253.3 | 102.6 | `startup` | met |
-| stop errors | 0 | 0 | 0 | 0 | 0 | `chain` | met |
-| walk (ps) | at most 120 | 115.1 | 127.0 | 118.2 | 96.3 | `chain` | missed at ss_hot |
-| walk, stretch (ps) | at most 60 | 115.1 | 127.0 | 118.2 | 96.3 | `chain` | missed (stretch) |
-| power, gc on (mW) | at most 18 | 13.06 | | | | `power` | met |
-| trim range (mV) | at least 6 | 6.95 | 7.56 | 7.37 | 6.39 | `trim` | met |
-| offset before trim (mV) | reported | -0.43 to 3.29 | -0.69 to 3.01 | -0.42 to 3.53 | -0.40 to 3.40 | `calibration` | reported |
-| offset after calibration (mV) | at most 0.3 | | | | | `calibration` | waits for the search logic |
-| model agreement (ps) | at most 20 | | | | | `model_check` | not built |
-| noise, gc on, project (nA) | at most 500 | 516.0 | 498.1 | 432.6 | 539.8 | `tia_noise` | missed at tt and ff_cold |
-| offset at the select, gc on, project (mV) | at most 20 | 0.89 to 14.6 | 0.43 to 12.4 | 0.54 to 16.5 | 1.17 to 15.8 | `offset_gc_on` | met |
-| search residual, project (mV) | at most 0.29 | 0.003 to 0.205 | 0.015 to 0.194 | 0.008 to 0.173 | 0.046 to 0.196 | `calibration` | met |
-| arming tracking, project (%) | at most 15 | 5.0 to 41.6 | 2.9 to 44.2 | 6.2 to 35.1 | 3.2 to 38.0 | `arm_threshold` | missed under mismatch |
-| arming margin to 0.5 uA, project (mV) | at least 1 | 1.21 to 2.56 | 1.13 to 2.43 | 1.15 to 2.42 | 1.38 to 2.79 | `arm_threshold` | met |
-| arming margin to 2 uA, project (mV) | at least 1 | 3.48 to 4.78 | 3.60 to 4.87 | 4.15 to 5.34 | 3.03 to 4.35 | `arm_threshold` | met |
-| slope at the gain-stage input, stretch (mV/ns) | at least 5.5 | 4.14 | 3.16 | 3.69 | 4.81 | `chain` | missed (stretch) |
+- Every binding row of the specification is met at every corner except the walk, which is
+  WALK_HOT ps at ss_hot against 120 (WALK_RANGE ps at the other corners).
+- The offset after the start-up search is at most OFFSET_MAX mV over 10 seeds at every corner
+  (limit 0.3), and the model's walk agrees with the transistors within 2.8 ps at tt (limit 20).
+- The logic's testbench, reset test and flow rows are met: no failed check in 136 searches,
+  11.15 ns of setup and 0.087 ns of hold slack after routing, no route violation.
+- Of the project's own rows, the gc-on noise (539.8 nA at ff_cold, 516.0 at tt, limit 500) and
+  the arming threshold's tracking under mismatch (17 of 40 seeds over 15%) are missed.
+- Of the stretch rows, the gc-off jitter is met (at most 9.55 ps), and the gc-on jitter
+  (38 to 76 ps), the 60 ps walk and the 5.5 mV/ns slope are missed.
 
-The replica is transparent when disabled: the TIA alone and with the disabled replica give
-3844 and 3848 Ohm at tt, 477 and 370 MHz, and 125.0 and 136.2 nA of input noise (`tia_ac`,
-`tia_noise`). The disabled replica costs 22% of the bandwidth through its input capacitance
-and the coupling of its open feedback switch, and adds 19% to the noise power. With gain control on,
-the noise at the select's output, 432.6 to 539.8 nA, stands beside the 264 to 321 nA that both
-sides' 444 Ohm and 4.07 kOhm feedback resistors give alone (`noise_floor_gc_on_na`). It was 1.7
-to 2.3 uA while the timing path read the TIA.
-
-Other figures from the same run:
-
-| figure | tt | ss_hot | ss_cold | ff_cold | bench |
-|---|---|---|---|---|---|
-| replica share at 10 / 300 MHz | 0.901 / 0.917 | 0.898 / 0.910 | 0.895 / 0.918 | 0.905 / 0.920 | `tia_ac` |
-| ten times the gc-on transimpedance (Ohm) | 3795 | 4300 | 4432 | 3309 | `tia_ac` |
-| group delay gc on minus gc off at the select (ps) | -9.2 | -75.0 | -31.0 | +24.6 | `tia_ac` |
-| select on-resistance TIA / replica side (Ohm) | 95.3 / 94.2 | 120.6 / 123.7 | 122.4 / 125.1 | 59.2 / 58.6 | `tia_ac` |
-| bandwidth with gc on at the select (MHz) | 314.6 | 232.7 | 253.9 | 427.7 | `tia_ac` |
-| TIA loop, gc off: margin (deg) at crossover (MHz) | 61.7 at 274 | 66.5 at 216 | 63.5 at 266 | 57.4 at 332 | `loop_tia` |
-| TIA loop, gc on: margin (deg) at crossover (MHz) | 77.7 at 285 | 80.2 at 211 | 83.0 at 256 | 73.1 at 365 | `loop_tia` |
-| arming margin ahead of the sampled edge (ps) | 1522 | 2105 | 2031 | 1152 | `chain` |
-
-The walk misses only at ss_hot. There the gc-on pulses come 75 ps ahead of the gc-off ones in
-the TIA, and half an LSB of residual offset moves the smallest pulses by about 75 ps, because
-the zero crossing at the gain-stage input is only 3.16 mV/ns steep. The gc-on noise misses at
-tt and ff_cold, where the replica's own input pair and first-stage loads dominate. The arming
-threshold tracks V(arm_th)/50 within 2.7 to 6.7% without mismatch, but its offset (about
-0.45 mV sigma at the TIA output) is too large for 15% at V(arm_th) = 0.1 V. The failure notes
-record every attempt. A chain run takes 10 to 16 CPU minutes with the TIA and replica extracted.
-
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| `pd` | in | photodiode current; current into the pin makes `outp - outn` of the TIA positive |
-| `vdd`, `vss` | supply | 1.14 to 1.26 V |
-| `iref` | in | 50 uA reference current from the system |
-| `gc` | in | gain control; high enables the replica, which takes nine tenths of the input current, and hands the replica's outputs to the timing and arming paths |
-| `arm_th` | in | arming threshold, V(arm_th)/50 at the TIA output (0.2 V gives 4 mV) |
-| `rearm` | in | level; high holds the arm latch and `stop` clear |
-| `cal` | in | level; high puts the shaper and timing comparator into calibration and holds the latches clear |
-| `trim0` to `trim4` | in | offset-binary trim code of the timing comparator, `trim4` is the MSB; a higher code raises the trip point |
-| `crossing` | out | timing comparator output, falls at the zero crossing |
-| `stop` | out | rises once for each armed zero crossing; drives 1 pF |
-
-The system must hold `rearm` high while `gc` changes and for 300 ns after, and it must
-release the search logic's reset only once the supply is in range. While `cal` is high, one
-extra trim unit lowers the trip point by half an LSB, so a search that ends on the largest
-code whose calibration trip lies below zero leaves the operating trip within half an LSB.
+`signoff/pending` lists the three missed rows with their best figures. Each has at least three
+recorded attempts in `doc/failures.md`.
 
 ## How it works
 
@@ -160,6 +99,43 @@ The loop benches open every feedback loop on a wire. The TIA and replica bring t
 ends of their feedback networks (`fbp`, `fbn`) and each common-mode loop (`cmo`, `cmi`) out
 as port pairs, which `cells/odiris.spice` joins.
 
+## Start-up logic
+
+`rtl/offset_search.sv` runs once after every reset on a 50 MHz clock. It holds `cal` high, waits
+128 clocks (2.56 us) for the front end to settle, then decides the five trim bits from the MSB.
+Each trial code is held for 8 clocks, and a majority of 31 samples of `crossing`, taken through
+two flip-flops, keeps the bit when most are high. The search takes 323 clocks (6.46 us) and
+ends with `cal` low and `done` high. `trim_override` puts `trim_value` on `trim` at any time,
+for production test.
+
+- `make rtl` (bench `rtl`) runs the Icarus testbench `benches/offset_search_tb.sv`. A comparator
+  model drives `crossing` from an offset in LSB, the half-LSB shift while `cal` is high and the
+  code on `trim`, with random delays, 0.3 LSB rms of decision noise in part of the searches, and
+  trial codes exactly on the threshold. A reference model in the bench predicts `trim`, `cal`
+  and `done` after every clock. It also checks the override both ways, resets during a search,
+  and unknown outputs at every clock.
+- `make flow` (bench `flow`) takes the logic through the kit's stock OpenROAD flow
+  (`flow/config.mk`, `flow/offset_search.sdc`) on two cores, then times the routed design with
+  OpenSTA at the slow and fast Liberty corners, one at a time, with the extracted parasitics
+  and a 5% derate. `crossing` and `rst_n` are false paths. `odiris/flow_report.py` reads the
+  slacks and the router's violation count and fails on any missing figure.
+- The benches run the same RTL inside ngspice through d_cosim (`benches/cosim.sp`,
+  `benches/offset_search_cosim.sv`, built by `make cosim`). The 50 MHz clock stays inside
+  Icarus, because an analog clock source would put a breakpoint on every edge. `crossing`
+  enters through an `adc_bridge` with equal thresholds, and `trim` and `cal` leave through
+  `dac_bridge`s with 0.1 ns edges into the pins' 1 kOhm source resistors.
+
+## Model
+
+`odiris/model.py` predicts every stop time from block runs that the `model` bench makes at each
+corner: the front end and differentiator fitted to AC runs of the whole circuit, the
+comparator's delay against input slope and the latch delay from short transients of the timing
+path, the LSB from DC trips, the front end's compression from one large pulse in each setting,
+and the noise from `.noise`. It prints the walk for both residual signs and the jitter at
+20 uA, which is an estimate from `.noise` and the edge slope because ngspice's devices are
+silent in a transient. `model_check` runs the six stop cases on the transistors at trim code 16
+at tt and compares the walks. The datasheet gives the equations.
+
 ## Layout
 
 The TIA and the replica are drawn in Magic Tcl from the kit's device generators
@@ -198,43 +174,57 @@ and the wires between blocks keep their estimated loads in `cells/odiris.spice`.
 | `loop_tia`, `loop_replica` | Tian's double injection on every differential and common-mode loop, both settings, with each setting's margin and crossover |
 | `offset_gc_on` | operating point with gain control on, differential offset at the select's output, 10 mismatch samples a corner |
 | `trim` | trip point of shaper and timing comparator at all 32 codes, and with `cal` high |
-| `calibration` | shaper, timing comparator and bias under mismatch: offset before trim, and the start-up search run in Python on the transistors (below) |
+| `calibration` | shaper, timing comparator, bias and the start-up logic under mismatch, 10 samples a corner (below) |
+| `calibration_noisy` | the same at tt with the gain-stage input's own noise, 4 samples |
 | `arm_threshold` | arming threshold referred to the TIA output for 1.5 ns pulses at V(arm_th) of 0.1, 0.2 and 0.3 V, against the TIA peaks of the 0.5 and 2 uA pulses, 10 mismatch samples a corner |
-| `timing`, `arming`, `latch` | the timing path, the arming comparator and the stop latch alone |
 | `startup` | whole circuit from a 1 us supply ramp |
 | `power` | whole circuit idle with gain control on |
-| `chain` | whole circuit from the supply ramp through every pulse case (below) |
+| `chain` | whole circuit and the start-up logic from the supply ramp through every pulse case (below) |
+| `mismatch_chain` | the chain up to the cases at the code found, 4 mismatch samples at ss_hot and ss_cold |
+| `model`, `model_check` | the model's block runs and its figures at every corner; the model against the transistors at tt |
+| `rtl`, `flow` | the logic's testbench in Icarus; its OpenROAD flow and timing |
+| `timing`, `arming`, `latch` | the timing path, the arming comparator and the stop latch alone (no row reads them) |
 | `tia_alone`, `replica_alone` | each drawn cell alone on its extraction, for its own configuration |
 
-The chain runs 2, 6.3 and 20 uA with gain control off and 20, 63 and 200 uA with it on, each at
-trim codes 16 and 15, whose residual offsets are half an LSB of opposite sign. It adds 0.5 uA,
-no pulse in both settings, and a 1.1 uA pulse near the arming threshold followed by a 0.4 uA
-disturbance, which must give a stop on time or none. `gc` changes inside the run with `rearm`
-held for 300 ns after. `python3 -m odiris.chain` times the stop edges from the waveforms: the
-delay of each stop from its own pulse's start (extrapolated from the 10 and 90% points of the
-pulse edge), `stop_errors` (missed, doubled or unwanted stops), `walk_ps` (the worse of the two
-codes' latest minus earliest stop), `arm_margin_ps` (arm ahead of the edge that the latch
-samples) and `slope_mv_per_ns` (the smallest zero-crossing slope at the gain-stage input among
-the cases that must stop). Time steps are 20 ps inside the pulse windows and up to 2 ns
-elsewhere. `make step-check` reruns the chain at tt with both halved; on the first cut's
-schematic the walk moved from 114.26 to 114.23 ps, well inside the 2 ps that it may move.
+The chain starts from the 1 us supply ramp and releases `rst_n` at its end. The start-up search
+sets the code in 6.45 us while `cal` holds the latches clear, and every pulse case then runs at
+that code: 2, 6.3 and 20 uA with gain control off, 0.5 uA, no pulse, and a 1.1 uA pulse near
+the arming threshold followed by a 0.4 uA disturbance (a stop on time or none); 20, 63 and
+200 uA with it on, and no pulse before and after `gc` falls again. The six stop cases then run
+again at codes 15 and 16, loaded through `trim_override`, whose residual offsets are half an LSB
+of opposite sign. `gc` changes inside the run with `rearm` held for 300 ns after.
+`python3 -m odiris.chain` times the stop edges from the waveforms: the delay of each stop from
+its own pulse's start (extrapolated from the 10 and 90% points of the pulse edge),
+`stop_errors` (missed, doubled or unwanted stops, and any stop while `cal` is high), `walk_ps`
+(the worst of the three segments' latest minus earliest stop, each segment timed only against
+itself), `arm_margin_ps` and `slope_mv_per_ns` (the smallest zero-crossing slope at the
+gain-stage input among the cases that must stop). Breakpoints every 160 ps limit the time
+step inside the pulse windows, and 5 ns elsewhere. Halving the breakpoint spacing moved the
+walk at tt by 0.7 ps (116.1 to 115.4 ps), and halving both from 80 ps and 5 ns by 0.3 ps. The
+two chain decks use KLU and keep ngspice's default truncation tolerance (`xtrtol=7`), which
+ngspice would otherwise cut to 1 for a deck with XSPICE devices. Against trtol 1 the walk moved
+by 0.4 ps at tt and 0.1 ps on a mismatch seed at ss_hot, but by 2.5 ps at ss_cold (120.4 against
+117.9 ps), so the chain's walk is known to about 2.5 ps. `make step-check` repeats the halving.
 
-`python3 -m odiris.calibration` runs the search that the start-up logic will run, on the
-transistors of the shaper, timing comparator and bias with their mismatch draw. It measures
-the offset before trim (the mean of the trips at codes 15 and 16), then decides the five bits
-from the MSB down, each with `cal` high, the input shorted and a majority of 31 samples of
-`crossing` at 50 MHz, and measures the trip left at the code found. ngspice's devices are
-silent in a transient, so here every sample of a decision agrees. The row `offset` waits for
-the SystemVerilog search running in the same bench.
+`python3 -m odiris.calibration` runs the start-up logic through d_cosim on the transistors of
+the shaper, timing comparator and bias with their mismatch draw, the gain-stage input shorted.
+It measures the offset before trim (the mean of the trips at codes 15 and 16), reads the code
+that the logic left on the trim pins, and measures the trip left at that code with `cal` low
+(`offset_after_mv`). With `--noisy` it first sizes the gain-stage input's own noise from a
+`.noise` run of the same blocks (about 0.22 mV rms), then adds it as a seeded random source
+drawn once a clock, so every sample of `crossing` sees an independent draw, and shows that the
+majority of 31 samples still holds the residual.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file; `odiris.spice` wires them |
-| `benches/` | ngspice decks; `chain_stimulus.sp` is generated by `python3 -m odiris.chain_cases` |
+| `rtl/` | the start-up offset search in SystemVerilog |
+| `benches/` | ngspice decks, the logic's testbench and its d_cosim wrapper; `chain_stimulus.sp` and `mismatch_chain_stimulus.sp` are generated by `make stimulus` |
+| `flow/` | the logic's OpenROAD flow configuration, constraints and script |
 | `layout/` | Magic Tcl scripts of the drawn cells, the EXTBlock post step and the picture script |
-| `odiris/` | edge timing, the chain, start-up and step checks, the calibration search and its ngspice runner |
+| `odiris/` | edge timing, the chain, start-up and step checks, the calibration, the model and its benches, the flow report reader, the datasheet plots, and the ngspice runner |
 | `tests/` | pytest; `cases/` holds the inputs written for the tests, `faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
-| `doc/` | `design_review.rst`, `failures.md` and the layout pictures |
+| `doc/` | `datasheet.md` with its curves (`make plots` after a signoff run), `design_review.rst`, `failures.md` and the layout pictures |

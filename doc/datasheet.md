@@ -1,0 +1,254 @@
+# Odiris receiver front end: datasheet
+
+Odiris is the receiver front end of a pulsed time-of-flight LIDAR level sensor in IHP SG13G2.
+It takes the current of an external photodiode (0.35 pF) and gives one rising edge at `stop`
+for each armed return, which an off-chip TDC times against its start. The pulse is timed at
+the zero crossing of its CR-differentiated copy, so the edge stays put while the amplitude
+changes over 40 dB (2 to 200 uA). Above 20 uA the system enables gain control: a replica of
+the TIA in parallel at the input takes nine tenths of the current, and the timing and arming
+paths read the replica's outputs. After every reset a start-up search trims the timing
+comparator's offset with the differentiator outputs shorted.
+
+```
+            +-------+ outp/outn  +--------+ selp/seln +--------+ shp/shn +-----------+ crossing +-------+
+  pd ---+---|  tia  |----------->| output |---------->| shaper |-------->|  timing   |--------->| stop  |--> stop
+ 0.35 pF|   | 4k    |      +---->| select |     |     | CR + A |         | comparator|    |     | latch |
+        |   +-------+      |     +---^----+     |     +--------+         | 5-bit DAC |    |     +-------+
+        |   +-------+      |         gc         |                        +-----^-----+    |      ^   ^ rearm
+        +---|replica|------+ routp/routn        +--> arming comparator --------|---- arm -+------+
+            |444, gc|                                (threshold V(arm_th)/50)  | trim, cal
+            +-------+                                                 +--------+--------+
+                                                       crossing ----->|  offset_search  |<-- clk, rst_n
+                                                                      +-----------------+
+```
+
+## Pins
+
+The analog front end (`cells/odiris.spice`, subcircuit `odiris`):
+
+| pin | direction | function |
+|---|---|---|
+| `pd` | in | photodiode current; the diode's other side is at a quiet supply |
+| `vdd`, `vss` | supply | 1.14 to 1.26 V |
+| `iref` | in | 50 uA reference current |
+| `gc` | in | gain control; high enables the replica, which takes nine tenths of the input current |
+| `arm_th` | in | arming threshold, V(arm_th)/50 at the TIA output (0.2 V gives 4 mV) |
+| `rearm` | in | level; high holds the arm latch and `stop` clear |
+| `cal` | in | from the search logic; high shifts the trip by half an LSB and holds the latches clear |
+| `trim0` to `trim4` | in | from the search logic; offset-binary trim code, `trim4` is the MSB |
+| `crossing` | out | timing comparator output, to the search logic; falls at the zero crossing |
+| `stop` | out | rises once for each armed zero crossing; drives 1 pF to the TDC |
+
+The start-up logic (`rtl/offset_search.sv`, module `offset_search`):
+
+| port | direction | function |
+|---|---|---|
+| `clk` | in | 50 MHz clock |
+| `rst_n` | in | asynchronous active-low reset; its release starts a search |
+| `crossing` | in | from the front end, synchronised inside by two flip-flops |
+| `trim_override` | in | high puts `trim_value` on `trim` at any time (production test) |
+| `trim_value[4:0]` | in | code used while `trim_override` is high |
+| `trim[4:0]` | out | to `trim4` .. `trim0` |
+| `cal` | out | high from reset until the search ends |
+| `done` | out | high once the search has ended |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.14 to 1.26 V |
+| temperature | -20 to 100 C |
+| photodiode capacitance | 0.35 pF, balanced by 0.35 pF on the TIA's other input |
+| input pulses | 1.5 ns FWHM with 0.5 ns edges, 2 to 200 uA |
+| gain control | off up to 20 uA, on from 20 uA |
+| reference current | 50 uA |
+| arming threshold input | 0.1 to 0.3 V |
+| search clock | 50 MHz |
+| `stop` load | 1 pF |
+
+The system must hold `rearm` high while `gc` changes and for 300 ns after. It releases
+`rst_n` once the supply is in range. The search then waits 128 clocks (2.56 us), which covers
+the front end's start-up (at most 277 ns at every corner), and decides the five trim bits from
+the MSB down. Each trial code is held for 8 clocks, and a majority of 31 samples of `crossing`
+keeps the bit when most are high. While `cal` is high an extra DAC unit lowers the trip by half
+an LSB, so the code found leaves at most half an LSB of offset. A search takes 323 clocks
+(6.46 us) and ends with `cal` low and `done` high.
+
+
+## Electrical characteristics
+
+All figures come from `signoff run signoff/odiris.toml` on the committed tree (RUN_REF). The TIA
+and the replica are simulated on their extracted layouts (capacitance only) in every bench
+that contains them. The other blocks are simulated on their schematics with junction areas and
+the estimated wire loads of `cells/odiris.spice`. Rows with mismatch give the range over the
+fixed seeds. The view column says which figures come from the extracted TIA and replica, the
+schematic alone or the model.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | view | status |
+|---|---|---|---|---|---|---|---|---|
+| transimpedance, disabled replica attached (Ohm) | 3200 to 4800 | 3848 | 4208 | 4237 | 3487 | `tia_ac` | extracted | met |
+| bandwidth, disabled replica attached (MHz) | at least 250 | 370.2 | 287.5 | 344.0 | 458.6 | `tia_ac` | extracted | met |
+| input noise to 1 GHz, gc off (nA) | at most 150 | 136.2 | 130.2 | 118.1 | 144.6 | `tia_noise` | extracted | met |
+| TIA phase margin, worse setting (deg) | at least 55 | 61.7 | 66.5 | 63.5 | 57.4 | `loop_tia` | extracted | met |
+| TIA common-mode margin (deg) | at least 55 | 94.3 | 97.2 | 94.8 | 93.1 | `loop_tia` | extracted | met |
+| replica phase margin, gc on (deg) | at least 55 | 84.2 | 87.0 | 89.5 | 79.3 | `loop_replica` | extracted | met |
+| replica common-mode margin (deg) | at least 55 | 77.9 | 78.1 | 77.9 | 77.9 | `loop_replica` | extracted | met |
+| start-up settling after the ramp (ns) | at most 1000 | 181.7 | 276.5 | 253.4 | 102.6 | `startup` | extracted | met |
+| stop errors, whole chain | 0 | 0 | 0 | 0 | 0 | `chain` | extracted | met |
+| walk, 2 to 200 uA (ps) | at most 120 | CHAIN_WALK | `chain` | extracted | missed at ss_hot |
+| walk, stretch (ps) | at most 60 | as above | | | | `chain` | extracted | missed (stretch) |
+| power, gc on (mW) | at most 18 | 13.06 | | | | `power` | extracted | met |
+| trim range (mV) | at least 6 | 6.95 | 7.56 | 7.37 | 6.39 | `trim` | schematic | met |
+| offset after calibration (mV) | at most 0.3 | 0.003 to 0.205 | 0.015 to 0.194 | 0.008 to 0.173 | 0.046 to 0.196 | `calibration` | schematic | met |
+| offset before trim (mV) | reported | -0.43 to 3.29 | -0.68 to 3.01 | -0.41 to 3.54 | -0.40 to 3.40 | `calibration` | schematic | reported |
+| model walk against transistors (ps) | at most 20 | 2.8 | | | | `model_check` | model and extracted | met |
+| jitter at 20 uA, gc off, stretch (ps rms) | at most 15 | 6.75 | 9.55 | 6.39 | 5.85 | `model` | model | met (stretch) |
+| jitter at 20 uA, gc on, stretch (ps rms) | at most 15 | 48.9 | 75.8 | 49.0 | 38.1 | `model` | model | missed (stretch) |
+| logic testbench failures | 0 | 0 | | | | `rtl` | RTL | met |
+| logic searches checked | at least 32 | 136 | | | | `rtl` | RTL | met |
+| logic setup slack, slow and fast (ns) | at least 0 | 11.15 | | | | `flow` | routed | met |
+| logic hold slack, slow and fast (ns) | at least 0 | 0.087 | | | | `flow` | routed | met |
+| logic route violations | 0 | 0 | | | | `flow` | routed | met |
+
+The logic rows have no process corner of their own. `flow` times the routed logic at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
+
+The project adds rows of its own, which gate CI like the specification's:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | view | status |
+|---|---|---|---|---|---|---|---|---|
+| input noise to 1 GHz, gc on, at the select (nA) | at most 500 | 516.0 | 498.1 | 432.6 | 539.8 | `tia_noise` | extracted | missed at tt and ff_cold |
+| offset at the select, gc on, 10 seeds (mV) | at most 20 | 0.89 to 14.6 | 0.43 to 12.4 | 0.54 to 16.5 | 1.17 to 15.8 | `offset_gc_on` | extracted | met |
+| offset left by the search, 10 seeds (mV) | at most 0.29 | as the offset after calibration | | | | `calibration` | schematic | met |
+| offset left by the search with the input's noise, 4 seeds (mV) | at most 0.3 | 0.125 to 0.214 | | | | `calibration_noisy` | schematic | met |
+| walk at the code found, 4 seeds (ps) | at most 120 | | MM_HOT | MM_COLD | | `mismatch_chain` | extracted | met |
+| stop errors at the code found, 4 seeds | 0 | | 0 | 0 | | `mismatch_chain` | extracted | met |
+| arming threshold against V(arm_th)/50, 10 seeds (%) | at most 15 | 5.0 to 41.6 | 2.9 to 44.2 | 6.2 to 35.1 | 3.2 to 38.0 | `arm_threshold` | extracted | missed (17 of 40 seeds) |
+| arming margin to the 0.5 uA peak, 10 seeds (mV) | at least 1 | 1.22 to 2.56 | 1.13 to 2.43 | 1.15 to 2.42 | 1.38 to 2.79 | `arm_threshold` | extracted | met |
+| arming margin to the 2 uA peak, 10 seeds (mV) | at least 1 | 3.48 to 4.78 | 3.60 to 4.87 | 4.16 to 5.34 | 3.03 to 4.36 | `arm_threshold` | extracted | met |
+| slope at the gain-stage input, stretch (mV/ns) | at least 5.5 | SLOPES | `chain` | extracted | missed (stretch) |
+| differentiator R C (ns) | 0.45 to 0.9 | 0.659 | | | | `model` | model | met |
+
+## Gain control
+
+With `gc` low the replica is disabled, and the TIA must not notice it. At tt the TIA alone gives
+3844 Ohm, 476.6 MHz and 125.0 nA of input noise, and with the disabled replica attached 3848 Ohm,
+370.2 MHz and 136.2 nA (`tia_ac`, `tia_noise`, extracted). The replica costs 22% of the bandwidth
+through its input capacitance and its open feedback switch, and 19% of the noise power. Every
+corner keeps both rows with the replica attached.
+
+![Transimpedance at tt](response.png)
+
+With `gc` high the replica takes 0.898 to 0.905 of the input current at 10 MHz and 0.910 to 0.920
+at 300 MHz over the corners, and ten times the gc-on transimpedance at the select (3309 to 4432
+Ohm) stays close to the gc-off one, so the 20 uA gc-on pulse looks like the 2 uA gc-off pulse.
+Its input noise at the select's output is 432.6 to 539.8 nA to 1 GHz. The two sides' 444 Ohm and
+4.07 kOhm feedback resistors alone give 264 to 321 nA (`noise_floor_gc_on_na`), so the
+amplifiers add about as much again. Above 100 MHz the gc-on density follows the feedback floor
+within a factor of two.
+
+![Input-referred noise at tt](noise.png)
+
+The gc-on minus gc-off group delay at the select is -9.2, -75.0, -31.0 and +24.6 ps at tt,
+ss_hot, ss_cold and ff_cold. It is the largest single term of the walk at ss_hot.
+
+## Walk
+
+The chain times every stop case at the code that the start-up search found and again at codes 15
+and 16, whose residual offsets are half an LSB of opposite sign. The curves below give each
+stop's delay against the earliest at that corner.
+
+![Stop delay against amplitude](walk.png)
+
+| corner | code found | walk at the code found (ps) | at code 15 | at code 16 | slope at the gain-stage input (mV/ns) | model walk (ps) |
+|---|---|---|---|---|---|---|
+WALK_ROWS
+
+The walk at ss_hot misses the 120 ps limit. At the slow corner the TIA's gc-on response runs
+about 75 ps ahead of the gc-off one, and half an LSB of residual moves the smallest pulses by
+about 75 ps because the zero crossing at the gain-stage input is only about 3.2 mV/ns steep. The
+model shows the same split (walk 111.9 ps for a positive residual and 124.7 ps for a negative
+one at ss_hot). Under mismatch the walk at the code found stays within 120 ps in all eight
+seeds at ss_hot and ss_cold (MM_RANGE ps), because a seed's residual is seldom a full half LSB.
+
+## Trim and calibration
+
+The trim is offset-binary with 31 units of 0.15 uA steered into the differentiator's return
+resistors, so the LSB at the gain-stage input is I R. It is 0.449, 0.488, 0.475 and 0.412 mV at
+tt, ss_hot, ss_cold and ff_cold, with a DNL below 0.001 LSB and no measurable hysteresis
+(`trim`, schematic). The smaller one-sided span is 6.39 mV or more.
+
+![Trim transfer](trim.png)
+
+The start-up search leaves at most half an LSB plus the DNL. Over 10 seeds at every corner the
+offset at the gain-stage input is -0.68 to 3.54 mV before trim and at most 0.205 mV after the search (0.205, 0.194, 0.173 and 0.196 mV at tt, ss_hot, ss_cold and ff_cold) (`calibration`, schematic, with the logic in
+Icarus through d_cosim). With the input's own noise, about 0.22 mV rms sized from `.noise`,
+the four seeds at tt still leave 0.125 to 0.214 mV (`calibration_noisy`).
+
+![Offset before trim and after the search](calibration.png)
+
+## Start-up search
+
+| figure | value | run |
+|---|---|---|
+| failed checks of the logic testbench | 0 | `rtl` (Icarus) |
+| searches checked against the reference model, every final code reached | 136 | `rtl` |
+| worst setup slack, slow and fast Liberty corners, 5% derate | 11.15 ns | `flow`, routed, extracted parasitics |
+| worst hold slack, same | 0.087 ns | `flow` |
+| detailed router violations | 0 | `flow` |
+| cells, flip-flops | 207, 27 | `flow` |
+
+The testbench drives `crossing` from a comparator model with an offset in LSB, the half-LSB
+shift while `cal` is high and random delays, and in part of its searches with 0.3 LSB rms of
+decision noise and trial codes exactly on the threshold. A reference model predicts `trim`,
+`cal` and `done` after every clock from the samples that the synchroniser took. The override
+is checked on and off during and after searches, a reset in the middle of a search restarts
+it, and any unknown output after reset fails.
+
+`crossing` and `rst_n` are false paths in the constraints. `crossing` meets the synchroniser
+at any time. On the first clock after `rst_n` rises only the wait counter's LSB and the
+synchroniser leave their reset values, so a missed recovery moves the 128-clock wait by one
+clock.
+
+## Model
+
+`odiris/model.py` predicts each stop time from measured pieces:
+
+- the pulse, a trapezoid with 0.5 ns edges and a 1 ns flat top
+- the front end from `pd` to the select output in each setting, Z(s) = Z0 prod(1 - s/z) / prod(1 - s/p), fitted (3 zeros, 5 poles, 5 MHz to 5 GHz) to an AC run of the whole circuit
+- the differentiator from the select output to the gain-stage input, s RC prod(1 - s/z) / prod(1 - s/p), fitted from the same run
+- the crossing time t_x and slope S where the gain-stage input falls through the residual offset r = +-LSB/2 after its first peak, with the LSB from DC trips at codes 0 and 31
+- the front end's compression, a delay k A fitted to one whole-circuit transient at the largest pulse of each setting
+- the comparator's delay D(S), from five transients of shaper, comparator and latch, interpolated in log S, and the latch delay T_L from the same runs
+
+The stop time is t_x + k A + D(S) + T_L, and the walk is the latest minus the earliest over the
+six stop cases. The jitter at 20 uA is the rms `.noise` at the third preamp stage's output
+(10 kHz to 10 GHz) over the slope there. ngspice's devices are silent in a transient, so the
+jitter is an estimate from `.noise` and the edge slope. The `model` bench makes every block run
+at each corner and writes the parameters to `model_parameters.json` in its run folder.
+`model_check` runs the six stop cases on the transistors at trim code 16 at tt and compares
+the walks. Because k comes from the largest pulse of each setting, the 20 uA gc-off and
+200 uA gc-on cases check only the linear part, the comparator and the latch; the 6.3 and 63 uA
+cases check the compression law as well.
+
+## Layout
+
+The TIA (80.0 x 223.3 um) and the replica (92.3 x 285.1 um) are drawn in Magic from the kit's
+device generators, with two-row common-centroid input pairs and output stages. Both are DRC
+clean and LVS matched (`signoff run signoff/tia.toml` and `signoff/replica.toml`). Their
+extracted wiring adds 686 and 1038 fF. The other blocks are not drawn yet, and the wires
+between blocks keep the estimated loads of `cells/odiris.spice`.
+
+![TIA layout](tia_layout.png) ![Replica layout](replica_layout.png)
+
+## Limitations
+
+- The walk misses 120 ps at ss_hot (WALK_HOT ps). Eight attempts on the timing path are recorded
+  in `doc/failures.md`.
+- The gc-on input noise misses the project's own 500 nA at tt and ff_cold (516.0 and 539.8 nA).
+- The arming threshold tracks V(arm_th)/50 within 2.9 to 6.7% without mismatch, but its offset
+  (about 0.45 mV sigma at the TIA output) takes 17 of 40 seeds beyond 15% at V(arm_th) = 0.1 V.
+  The margins to the 0.5 and 2 uA pulses at V(arm_th) = 0.2 V hold in every seed.
+- The gc-on jitter at 20 uA (38 to 76 ps rms, model) is set by the shaper's own noise floor
+  against a tenth of the gc-off signal.
+- Only the TIA and the replica are drawn. The rows on the other blocks are schematic figures.
