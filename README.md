@@ -45,8 +45,8 @@ not met and every part that is not built, each with its reason.
 the main curves. In short, on the committed tree:
 
 - Every binding row of the specification is met at every corner except the walk, which is
-  WALK_HOT ps at ss_hot against 120 (WALK_RANGE ps at the other corners).
-- The offset after the start-up search is at most OFFSET_MAX mV over 10 seeds at every corner
+  127.9 ps at ss_hot against 120 (93.2 to 119.3 ps at the other corners).
+- The offset after the start-up search is at most 0.205 mV over 10 seeds at every corner
   (limit 0.3), and the model's walk agrees with the transistors within 2.8 ps at tt (limit 20).
 - The logic's testbench, reset test and flow rows are met: no failed check in 136 searches,
   11.15 ns of setup and 0.087 ns of hold slack after routing, no route violation.

@@ -77,7 +77,8 @@ an LSB, so the code found leaves at most half an LSB of offset. A search takes 3
 
 ## Electrical characteristics
 
-All figures come from `signoff run signoff/odiris.toml` on the committed tree (RUN_REF). The TIA
+All figures come from `signoff run signoff/odiris.toml` in the clean-clone CI run of commit
+090e7cd, whose circuits, benches and logic are those of this release. The TIA
 and the replica are simulated on their extracted layouts (capacitance only) in every bench
 that contains them. The other blocks are simulated on their schematics with junction areas and
 the estimated wire loads of `cells/odiris.spice`. Rows with mismatch give the range over the
@@ -95,7 +96,7 @@ schematic alone or the model.
 | replica common-mode margin (deg) | at least 55 | 77.9 | 78.1 | 77.9 | 77.9 | `loop_replica` | extracted | met |
 | start-up settling after the ramp (ns) | at most 1000 | 181.7 | 276.5 | 253.4 | 102.6 | `startup` | extracted | met |
 | stop errors, whole chain | 0 | 0 | 0 | 0 | 0 | `chain` | extracted | met |
-| walk, 2 to 200 uA (ps) | at most 120 | CHAIN_WALK | `chain` | extracted | missed at ss_hot |
+| walk, 2 to 200 uA (ps) | at most 120 | 116.1 | 127.9 | 119.3 | 93.2 | `chain` | extracted | missed at ss_hot |
 | walk, stretch (ps) | at most 60 | as above | | | | `chain` | extracted | missed (stretch) |
 | power, gc on (mW) | at most 18 | 13.06 | | | | `power` | extracted | met |
 | trim range (mV) | at least 6 | 6.95 | 7.56 | 7.37 | 6.39 | `trim` | schematic | met |
@@ -121,12 +122,12 @@ The project adds rows of its own, which gate CI like the specification's:
 | offset at the select, gc on, 10 seeds (mV) | at most 20 | 0.89 to 14.6 | 0.43 to 12.4 | 0.54 to 16.5 | 1.17 to 15.8 | `offset_gc_on` | extracted | met |
 | offset left by the search, 10 seeds (mV) | at most 0.29 | as the offset after calibration | | | | `calibration` | schematic | met |
 | offset left by the search with the input's noise, 4 seeds (mV) | at most 0.3 | 0.125 to 0.214 | | | | `calibration_noisy` | schematic | met |
-| walk at the code found, 4 seeds (ps) | at most 120 | | MM_HOT | MM_COLD | | `mismatch_chain` | extracted | met |
+| walk at the code found, 4 seeds (ps) | at most 120 | | 66.0 to 115.6 | 52.6 to 107.7 | | `mismatch_chain` | extracted | met |
 | stop errors at the code found, 4 seeds | 0 | | 0 | 0 | | `mismatch_chain` | extracted | met |
 | arming threshold against V(arm_th)/50, 10 seeds (%) | at most 15 | 5.0 to 41.6 | 2.9 to 44.2 | 6.2 to 35.1 | 3.2 to 38.0 | `arm_threshold` | extracted | missed (17 of 40 seeds) |
 | arming margin to the 0.5 uA peak, 10 seeds (mV) | at least 1 | 1.22 to 2.56 | 1.13 to 2.43 | 1.15 to 2.42 | 1.38 to 2.79 | `arm_threshold` | extracted | met |
 | arming margin to the 2 uA peak, 10 seeds (mV) | at least 1 | 3.48 to 4.78 | 3.60 to 4.87 | 4.16 to 5.34 | 3.03 to 4.36 | `arm_threshold` | extracted | met |
-| slope at the gain-stage input, stretch (mV/ns) | at least 5.5 | SLOPES | `chain` | extracted | missed (stretch) |
+| slope at the gain-stage input, stretch (mV/ns) | at least 5.5 | 4.08 | 3.22 | 3.81 | 4.81 | `chain` | extracted | missed (stretch) |
 | differentiator R C (ns) | 0.45 to 0.9 | 0.659 | | | | `model` | model | met |
 
 ## Gain control
@@ -162,14 +163,19 @@ stop's delay against the earliest at that corner.
 
 | corner | code found | walk at the code found (ps) | at code 15 | at code 16 | slope at the gain-stage input (mV/ns) | model walk (ps) |
 |---|---|---|---|---|---|---|
-WALK_ROWS
+| tt | 15 | 115.9 | 116.1 | 105.2 | 4.08 | 110.2 |
+| ss_hot | 15 | 127.9 | 127.9 | 113.3 | 3.22 | 124.7 |
+| ss_cold | 15 | 119.3 | 119.3 | 115.4 | 3.81 | 118.6 |
+| ff_cold | 16 | 92.1 | 93.2 | 91.5 | 4.81 | 91.2 |
 
 The walk at ss_hot misses the 120 ps limit. At the slow corner the TIA's gc-on response runs
 about 75 ps ahead of the gc-off one, and half an LSB of residual moves the smallest pulses by
 about 75 ps because the zero crossing at the gain-stage input is only about 3.2 mV/ns steep. The
 model shows the same split (walk 111.9 ps for a positive residual and 124.7 ps for a negative
-one at ss_hot). Under mismatch the walk at the code found stays within 120 ps in all eight
-seeds at ss_hot and ss_cold (MM_RANGE ps), because a seed's residual is seldom a full half LSB.
+one at ss_hot). At ss_cold the walk (119.3 ps) lies within 1 ps of the limit, and there the
+chain's figure moves by 2.5 ps between ngspice's truncation tolerances of 1 and 7, so that corner
+has no margin either. Under mismatch the walk at the code found stays within 120 ps in all eight
+seeds at ss_hot and ss_cold (52.6 to 115.6 ps), because a seed's residual is seldom a full half LSB.
 
 ## Trim and calibration
 
@@ -243,8 +249,10 @@ between blocks keep the estimated loads of `cells/odiris.spice`.
 
 ## Limitations
 
-- The walk misses 120 ps at ss_hot (WALK_HOT ps). Eight attempts on the timing path are recorded
+- The walk misses 120 ps at ss_hot (127.9 ps). Eight attempts on the timing path are recorded
   in `doc/failures.md`.
+- The walk at ss_cold (119.3 ps) meets the limit by less than the chain's numerical uncertainty
+  there (about 2.5 ps).
 - The gc-on input noise misses the project's own 500 nA at tt and ff_cold (516.0 and 539.8 nA).
 - The arming threshold tracks V(arm_th)/50 within 2.9 to 6.7% without mismatch, but its offset
   (about 0.45 mV sigma at the TIA output) takes 17 of 40 seeds beyond 15% at V(arm_th) = 0.1 V.
