@@ -56,7 +56,9 @@ the main curves. In short, on the committed tree:
   (38 to 76 ps), the 60 ps walk and the 5.5 mV/ns slope are missed.
 
 `signoff/pending` lists the three missed rows with their best figures. Each has at least three
-recorded attempts in `doc/failures.md`.
+recorded attempts in `doc/failures.md`. A clean-clone CI run (`.ci/run`) takes 31.9 minutes on
+8 cores (214 CPU minutes), over the 30 minutes that it should take; the failure notes give the
+split.
 
 ## How it works
 

@@ -299,10 +299,13 @@ or extracted layout).
   The chain at tt fell to 583 s and a mismatch sample at ss_hot from 460 to 276 s, and the walk
   moved by 0.4 and 0.1 ps. At ss_cold it moved by 2.5 ps (117.9 ps with trtol 1, 120.4 ps with
   7, both at the code found), more than the 2 ps that halving the steps may move it, so the
-  chain's walk carries about 2.5 ps of numerical uncertainty at that corner. With the KLU AC
-  benches the whole CI run still took 32.5 minutes. Breakpoints every 160 ps, and none over the
-  late disturbance of the near-threshold case (which is only counted), took a mismatch sample
-  from 345 to 312 s under the same load and moved the walk by 0.2 ps there and by 0.7 ps at tt.
+  chain's walk carries about 2.5 ps of numerical uncertainty at that corner. A clean-clone CI
+  run then took 32.5 minutes. KLU for the AC and loop benches (identical figures), and
+  breakpoints every 160 ps with none over the late disturbance of the near-threshold case (which
+  is only counted), took it to 31.9 minutes (214 CPU minutes, of which the chains take about 95
+  and the faults 4 minutes of wall time), still over the 30 minutes that CI should take (open).
+  The 160 ps breakpoints took a mismatch sample from 345 to 312 s under the same load and moved
+  the walk by 0.2 ps there and by 0.7 ps at tt.
 - **An analog clock for the search logic (schematic).** A PULSE source of 50 MHz put a
   breakpoint on every edge, and each breakpoint cuts ngspice's next step to a tenth: 12,608 time
   points for the 6.5 us search against 300 without it. The clock now runs inside Icarus and never
