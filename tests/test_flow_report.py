@@ -6,7 +6,7 @@ from odiris import flow_report
 from odiris.flow_report import ReportError, route_violations, worst_slacks
 
 CASES = Path(__file__).parent / "cases"
-TIMING = (CASES / "flow_timing.log").read_text()
+TIMING = (CASES / "flow_timing.txt").read_text()
 ROUTE = (CASES / "flow_route.json").read_text()
 
 
