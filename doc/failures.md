@@ -302,7 +302,7 @@ or extracted layout).
   chain's walk carries about 2.5 ps of numerical uncertainty at that corner. A clean-clone CI
   run then took 32.5 minutes. KLU for the AC and loop benches (identical figures), and
   breakpoints every 160 ps with none over the late disturbance of the near-threshold case (which
-  is only counted), took it to 31.9 minutes (214 CPU minutes, of which the chains take about 95
+  is only counted), took it to 31.9 minutes (214 CPU minutes, of which the two chains take about 92
   and the faults 4 minutes of wall time), still over the 30 minutes that CI should take (open).
   The 160 ps breakpoints took a mismatch sample from 345 to 312 s under the same load and moved
   the walk by 0.2 ps there and by 0.7 ps at tt.
