@@ -16,15 +16,14 @@ from pathlib import Path
 import numpy as np
 
 from odiris import spice
+from odiris.chain_cases import CLOCK_NS, SEARCH_CLOCKS
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "benches" / "cosim.sp"
 LOGIC = ROOT / "build" / "offset_search_cosim.vvp"
 
 BITS = 5
-CLOCK_NS = 20.0
 RESET_NS = 100.0                       # rst_n released once the bias has settled
-SEARCH_CLOCKS = 128 + BITS * (8 + 31)  # wait, then settle and vote for each bit
 MARGIN_NS = 200.0
 
 # DC passes that narrow a trip: half-width and step, in volts
