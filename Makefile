@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup chain test pytest signoff bench stimulus step-check layout layout-png rtl flow plots cosim
+.PHONY: setup chain test pytest signoff bench stimulus step-check crossed layout layout-png rtl flow plots cosim
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -71,6 +71,13 @@ stimulus:
 # the chain again with every time step halved; the walk must move by less than 2 ps
 step-check: setup layout cosim
 	$(PYTHON) -m odiris.step_check
+
+# every block's benches and the chain at corners that cross the locked ones, outside CI
+CROSSED := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,sf_hot_low,fs_hot_low
+CROSSED_BENCHES := tia_ac tia_noise loop_tia loop_replica trim arming latch timing startup power chain
+
+crossed: setup layout cosim
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0
 
 # START-UP LOGIC
 rtl:
