@@ -18,4 +18,14 @@ XRNP rinp gc outp vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XTNP
 XRPP rinp gcb outp vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
 XRNN rinn gc outn vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XTNP
 XRPN rinn gcb outn vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
+
+* DELAY MATCH, ON WITH GC HIGH
+* At equal select signal the gc-on stop edges come 52 to 67 ps before the gc-off ones, which the
+* walk cannot afford. With gc high each output gets a capacitance to vss behind the replica
+* gates' on-resistance. Each side has its own switch node, because a shared node would act as
+* ground for the differential signal in both settings.
+XCDP outp dlp cap_cmim w=13.4u l=13.4u ; 0.27 pF, 25 to 58 ps later over the corners
+XCDN outn dln cap_cmim w=13.4u l=13.4u ; as XCDP
+XSDP dlp gc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; 69 Ohm at ss_cold, 7 fF off
+XSDN dln gc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; as XSDP
 .ends

@@ -309,3 +309,71 @@ replica extracted (tt, ss_hot, ss_cold, ff_cold):
 - A10: the gc-on offset at the select on 10 samples a corner stays within 16.5 mV (row
   ``offset_gc_on``, at most 20 mV).
 - A12: does not apply, as the one-error-amplifier step was not kept.
+
+Review of the delay match
+-------------------------
+
+Once the whole design was built, the chain still missed the walk at ss_hot (127.9 ps). Its stop
+edges showed the gc-on cases 52 to 67 ps ahead of the gc-off cases with the same select signal
+at every corner (2 uA gc off against 20 uA gc on, 6.3 against 63 uA, code 15), while the AC
+group delay at 100 MHz differed by only 9 to 75 ps and in both directions. With such a lead the
+walk runs from a late 2 uA gc-off edge to an early gc-on edge. The model gave 83 to 90 ps of
+worst walk for 40 to 60 ps of extra gc-on delay. The plan was amended with a capacitance
+switched onto the select's outputs with ``gc``, and the amendment was read by one reviewer who
+had no part in it, with the specification, the plan and the chain's stop edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Both capacitors on one switch node: that node is a ground for the differential signal
+       whether the switch is open or closed, so the capacitance adds 45.3 ps in both settings
+       at tt and the difference does not move.
+     - High
+     - One switch node and one NMOS switch a side. An open 10 um switch leaves about 7 fF on
+       each output, 1.7 ps with gc low.
+     - ``chain`` stop edges in both settings at every corner.
+   * - D2
+     - 40 to 60 ps of delay against leads of 52 to 67 ps leaves -8 to +27 ps, not +-20 ps.
+       Summed with the plan's other walk items that is 125 ps worst, and the residual item
+       (0.29 mV at 3.2 mV/ns is 91 ps) no longer holds at the measured slope.
+     - High
+     - The walk is held by the chain itself at codes 15 and 16 (both residual signs) at
+       every corner, not by the budget's sum.
+     - Row ``walk`` from ``chain``, every corner.
+   * - D3
+     - The added delay follows the select's on-resistance, about -45% at ff_cold and +56% at
+       ss_cold against tt, so it cannot cancel the lead at every corner.
+     - Medium
+     - Sized on the chain, where the walk's plateau over the added delay is wide.
+     - ``chain`` walk at every corner.
+   * - D4
+     - The model's walk stays flat up to 80 ps of extra delay, which needs a gc-on lead of at
+       least 80 ps, while the transistors show 62 to 67 ps.
+     - Medium
+     - The capacitance was sized on the transistors.
+     - ``chain``; ``model_check`` against the transistors at tt.
+   * - D5
+     - The fitted ss_hot poles give a 115 ps group-delay difference and a 117 ps crossing
+       lead, not the measured 75 and 60 ps.
+     - Low
+     - No sizing from the fitted poles or the AC time constant.
+     - ``chain``.
+   * - D6
+     - The residual moves the gc-on minus gc-off delay by 11 to 12 ps with opposite signs at
+       codes 15 and 16, wider than the target window.
+     - Medium
+     - Read at both codes.
+     - ``chain`` times codes 15 and 16 through ``trim_override``.
+   * - D7
+     - 0.35 pF behind 96 Ohm loads the replica's output at 300 MHz with 1.3 times the present
+       select and CR load, which can move the replica share and its common-mode margin.
+     - Medium
+     - Checked with the capacitance in place.
+     - ``tia_ac`` share at 10 and 300 MHz and ``loop_replica`` at every corner.

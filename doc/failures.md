@@ -286,6 +286,24 @@ or extracted layout).
   because the comparator needed about 0.2 mV past its trip. Two more gain-of-two stages cut it to
   42 ps.
 
+- **Walk of 127.9 ps at ss_hot with the extracted TIA and replica (closed).** The chain's stop
+  edges put every gc-on case 52 to 67 ps ahead of the gc-off case with the same select signal
+  (20 uA gc on against 2 uA gc off, 63 against 6.3 uA), at every corner, although the AC group
+  delays at 100 MHz differ by only -75 to +25 ps, and the model puts the lead at 88 ps at
+  ss_hot. The capacitance was therefore sized on the chain's edges alone. The walk ran from a
+  late 2 uA gc-off edge to an early gc-on edge. A capacitance switched onto each select output with `gc`
+  now delays the gc-on signal behind the replica gates. Sized on the chain at every corner:
+  0.35 pF a side gave 91.2 / 111.9 / 108.7 / 77.3 ps (tt / ss_hot / ss_cold / ff_cold) and
+  0.45 pF 93.3 / 134.4 / 115.7 / 76.4 ps, both past the best delay at ss_hot; 0.27 pF gave
+  88.5 / 100.2 / 104.6 / 78.0 ps and is kept. The added delay follows the gates'
+  on-resistance, 25 ps at ff_cold and 58 ps at ss_hot, which the walk tolerates.
+- **A chain run lost at ss_cold with 0.22 pF of delay capacitance.** ngspice stopped with
+  "timestep too small" at 4.33 us, during the start-up search, after singular-matrix warnings
+  at a DAC bit node of the timing comparator. Both PMOS steering switches of a bit are off for
+  a moment while their gates cross mid-supply, so the bit's current sources drive a floating
+  node. The 0.27 pF run and every earlier chain passed that corner, so the node was left as it
+  is. Should a run stop there again, the steering gates want make-before-break drive.
+
 ## Start-up search and model
 
 - **Chain of 15.5 CPU minutes at tt (extracted TIA and replica).** With the start-up search and
