@@ -377,3 +377,15 @@ had no part in it, with the specification, the plan and the chain's stop edges.
      - Medium
      - Checked with the capacitance in place.
      - ``tia_ac`` share at 10 and 300 MHz and ``loop_replica`` at every corner.
+
+The covering runs of the delay match: ``signoff sim signoff/odiris.toml`` of ``chain``,
+``tia_ac``, ``loop_tia``, ``loop_replica``, ``mismatch_chain``, ``model`` and ``model_check``
+with the TIA and replica extracted and 0.27 pF a side (tt, ss_hot, ss_cold, ff_cold):
+
+- D1 to D4 and D6: ``walk_ps`` 88.5, 100.2, 104.6 and 78.0 ps at codes 15, 16 and the code
+  found. At equal select signal the gc-on edges now come between 49.6 ps before and 0.5 ps
+  before the gc-off edges at code 16 and code 15 (were 52 to 93 ps before). The mismatch
+  chain gives 72.0 to 108.5 ps at ss_hot and 43.3 to 88.1 ps at ss_cold, with no stop error.
+- D5: the model, refitted on the same netlist, agrees with the transistors within 2.3 ps at tt.
+- D7: share 0.895 to 0.905 at 10 MHz and 0.912 to 0.920 at 300 MHz, replica margins 78.1 to
+  88.3 deg (common mode 77.9 to 78.1 deg), gc-on TIA loop 71.9 to 81.8 deg.

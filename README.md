@@ -44,19 +44,21 @@ not met and every part that is not built, each with its reason.
 `doc/datasheet.md` gives every row at every corner with its view and the run that made it, and
 the main curves. In short, on the committed tree:
 
-- Every binding row of the specification is met at every corner except the walk, which is
-  127.9 ps at ss_hot against 120 (93.2 to 119.3 ps at the other corners).
+- Every binding row of the specification is met at every corner. The walk is 88.5, 100.2,
+  104.6 and 78.0 ps at tt, ss_hot, ss_cold and ff_cold (limit 120).
 - The offset after the start-up search is at most 0.205 mV over 10 seeds at every corner
-  (limit 0.3), and the model's walk agrees with the transistors within 2.8 ps at tt (limit 20).
+  (limit 0.3), and the model's walk agrees with the transistors within 2.3 ps at tt (limit 20).
 - The logic's testbench, reset test and flow rows are met: no failed check in 136 searches,
   11.15 ns of setup and 0.087 ns of hold slack after routing, no route violation.
-- Of the project's own rows, the gc-on noise (539.8 nA at ff_cold, 516.0 at tt, limit 500) and
+- Of the project's own rows, the gc-on noise (536.6 nA at ff_cold, 509.1 at tt, limit 500) and
   the arming threshold's tracking under mismatch (17 of 40 seeds over 15%) are missed.
-- Of the stretch rows, the gc-off jitter is met (at most 9.55 ps), and the gc-on jitter
+- Of the stretch rows, the gc-off jitter is met (at most 9.54 ps), and the gc-on jitter
   (38 to 76 ps), the 60 ps walk and the 5.5 mV/ns slope are missed.
+- At the crossed corners below, the walk misses at ss_hot_bcs (154.9 ps) and the input noise
+  at ff_hot_low (156.1 nA) and ss_hot_bcs (150.3 nA).
 
-`signoff/pending` lists the three missed rows with their best figures. Each has at least three
-recorded attempts in `doc/failures.md`. A clean-clone CI run (`.ci/run`) takes 31.9 minutes on
+`signoff/pending` lists the missed rows with their best figures. The two at the locked corners
+have at least three recorded attempts each in `doc/failures.md`. A clean-clone CI run (`.ci/run`) takes 31.9 minutes on
 8 cores (214 CPU minutes), over the 30 minutes that it should take; the failure notes give the
 split.
 
@@ -77,8 +79,11 @@ split.
   `pd`.
 - `output_select`: two matched pairs of 64 um transmission gates, the TIA side on with `gc` low
   and the replica side with `gc` high, about 95 Ohm each at tt. Both carry the CR current in
-  their own setting, so their delay cancels between the settings, and one CR pair, one return
-  pair and one trim entry serve both.
+  their own setting, so one CR pair, one return pair and one trim entry serve both. With `gc`
+  high a 0.27 pF cap_cmim from each output to vss, through its own NMOS switch, delays the
+  replica's signal behind the gates by 25 to 58 ps over the corners. Without it the gc-on stop
+  edges came 52 to 93 ps before the gc-off edges of the same select signal, which the group
+  delays at 100 MHz did not show.
 - `shaper`: 0.45 pF cap_cmim and 1.46 kOhm rppd (about 0.66 ns) into a resistively loaded NMOS
   gain stage. During `cal` series switches part the gain stage from the capacitors, so the I R
   trim acts alike in calibration and operation.
@@ -216,6 +221,29 @@ that the logic left on the trim pins, and measures the trip left at that code wi
 `.noise` run of the same blocks (about 0.22 mV rms), then adds it as a seeded random source
 drawn once a clock, so every sample of `crossing` sees an independent draw, and shows that the
 majority of 31 samples still holds the residual.
+
+## Crossed corners
+
+The four locked corners keep process, supply and temperature in step. `make crossed` runs
+every block's benches and the chain, outside CI, at six corners that cross them within the
+specification's ranges (`benches/crossed.toml`). The figures below come from one `make crossed`
+run of the committed tree, with the TIA and replica extracted and every other block on its
+schematic.
+
+| corner | process, supply, temperature, passives | walk (ps) | input noise (nA) | bandwidth (MHz) | smallest margin (deg) | stop errors |
+|---|---|---|---|---|---|---|
+| `ss_cold_high` | ss, 1.26 V, -20 C, wcs | 94.4 | 122.1 | 374.5 | 62.3 | 0 |
+| `ff_hot_low` | ff, 1.14 V, 100 C, bcs | 96.9 | **156.1** | 363.0 | 62.4 | 0 |
+| `ss_hot_bcs` | ss, 1.14 V, 100 C, bcs | **154.9** | **150.3** | 308.3 | 65.3 | 0 |
+| `ff_cold_wcs` | ff, 1.26 V, -20 C, wcs | 90.5 | 123.9 | 412.6 | 62.7 | 0 |
+| `sf_hot_low` | sf, 1.14 V, 100 C, typical | 88.5 | 141.9 | 325.3 | 64.3 | 0 |
+| `fs_hot_low` | fs, 1.14 V, 100 C, typical | 93.1 | 140.8 | 316.9 | 64.7 | 0 |
+
+Transimpedance (3342 to 4309 Ohm), start-up (at most 242 ns), power, trim range (at least
+6.30 mV) and every loop's margin hold at all six. The two misses are in `signoff/pending` and
+in the failure notes. With bcs passives the shorter CR leaves the 2 uA zero crossing only
+2.94 mV/ns at ss_hot_bcs. Hot and with low-value feedback resistors, the noise of the
+first-stage loads takes the input noise over its limit.
 
 ## Layout of the repository
 

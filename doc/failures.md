@@ -348,3 +348,23 @@ or extracted layout).
   15 ps. The 20 uA return with gain control on gives a tenth of the gc-off signal at the select,
   and the shaper's own floor (about 8 nV/rtHz at the gain-stage input, from its return resistors
   and gain stage) then dominates. No attempt was made, as the row is a stretch row.
+
+## Crossed corners
+
+`make crossed` runs every block's benches and the chain at six corners that cross the locked
+ones within the specification's ranges (slow and cold at 1.26 V, fast and hot at 1.14 V, each
+transistor corner against the other passive corner, and both skewed corners hot at 1.14 V).
+
+- **Walk of 202.2 ps at ss_hot_bcs, then 154.9 ps with the delay match (open).** With bcs rppd
+  and cmim the CR is shorter and the 2 uA zero crossing has 2.94 mV/ns at the gain-stage input,
+  against 3.77 at ss_hot. At code 15 the gc-off cases alone spread 145 ps. Before the delay
+  match the walk also missed at fs_hot_low (126.8 ps) and ff_hot_low (123.8 ps), which are now
+  93.1 and 96.9 ps. The cure is the slope of the walk budget, which no attempt has reached yet.
+- **Input noise of 156.1 nA at ff_hot_low and 150.3 nA at ss_hot_bcs (open).** Hot, with bcs
+  feedback resistors and a lower transimpedance (3436 and 3342 Ohm). At ff_hot_low the
+  first-stage NMOS loads give 47% of the output noise power, the feedback resistors 19% and
+  the first-stage resistors 6%. Loads of half the width in both amplifiers took the schematic
+  from 161.9 to 155.1 nA there and from 156.7 to 149.1 nA at ss_hot_bcs, too little to keep,
+  because the loads sit near weak inversion where their transconductance hardly follows the
+  width. Longer or degenerated loads raise the first stage's output level, which the output
+  stage's tail needs at ss_cold.
