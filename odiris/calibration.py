@@ -10,6 +10,7 @@ random source seeded by the header, to show that the majority vote holds.
 
 import argparse
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -89,8 +90,12 @@ def fixed_controls(code, cal, vdd):
     return "\n".join(lines) + "\n"
 
 
-def logic_controls(logic=LOGIC):
-    """The start-up logic on the control pins, reset until RESET_NS."""
+def logic_controls(logic=LOGIC.name):
+    """The start-up logic on the control pins, reset until RESET_NS.
+
+    ngspice lowercases the model line, so the logic is named relative to the run folder,
+    where search() copies it.
+    """
     lines = [f"Rtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(BITS)]
     lines.append(f"Vrst_n rst_n_source 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})")
     lines.append("Voverride override_source 0 0")
@@ -199,6 +204,7 @@ class Bench:
         stop = RESET_NS + SEARCH_CLOCKS * CLOCK_NS + MARGIN_NS
         vectors = "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(done)"
         analysis = f"save {vectors}\ntran 1n {stop}n 0 1n\nwrdata DATA {vectors}"
+        shutil.copyfile(LOGIC, self.folder / LOGIC.name)
         data = self.simulate(deck(logic_controls(), analysis, differential), 7)
         if data[-1, 0] < stop * 1e-9 * 0.999:
             raise CalibrationError(f"the search run ended at {data[-1, 0] * 1e9:.1f} ns")

@@ -100,3 +100,8 @@ def test_main_fails_without_the_netlist(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert calibration.main([]) == 1
     assert "error" in capsys.readouterr().out
+
+
+def test_logic_is_named_relative_to_the_run_folder():
+    # ngspice lowercases the model line, which would break an absolute path with capitals
+    assert 'sim_args=["offset_search_cosim.vvp"]' in calibration.logic_controls()

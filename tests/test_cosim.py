@@ -5,6 +5,7 @@ of the bridges and the override are checked without the kit.
 """
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -63,6 +64,10 @@ def logic(tmp_path_factory):
 
 
 def run(folder, logic, offset, override=None, override_at=None):
+    # capitals in the folder, which ngspice would lowercase in an absolute path
+    folder = folder / "Search"
+    folder.mkdir()
+    shutil.copyfile(logic, folder / logic.name)
     values = []
     for bit in range(5):
         level = VDD if override is not None and override >> bit & 1 else 0.0
@@ -72,7 +77,7 @@ def run(folder, logic, offset, override=None, override_at=None):
     deck = DECK.format(
         vdd=VDD, half=VDD / 2, reset=calibration.RESET_NS, reset_end=calibration.RESET_NS + 0.1,
         override_at=at, override_end=at + 0.1, override_level=VDD if override is not None else 0.0,
-        values="\n".join(values), offset=offset, lsb=LSB, stop=stop, logic=logic,
+        values="\n".join(values), offset=offset, lsb=LSB, stop=stop, logic=logic.name,
         code_sum=" + ".join(f"(v(trim{bit}_source) > {VDD / 2} ? {1 << bit} : 0)" for bit in range(5)),
         cosim=(ROOT / "benches" / "cosim.sp").read_text())
     (folder / "search.sp").write_text(deck)

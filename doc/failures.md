@@ -349,6 +349,13 @@ or extracted layout).
   and the shaper's own floor (about 8 nV/rtHz at the gain-stage input, from its return resistors
   and gain stage) then dominates. No attempt was made, as the row is a stretch row.
 
+- **Every calibration sample lost in a clone under /tmp/ci.qLvs.** ngspice lowercases a model
+  line, so d_cosim looked for the logic under /tmp/ci.qlvs and ran without it ("Unable to open
+  input file"). `cal` then never fell, and one of the 40 runs hung with both of its threads
+  waiting on each other until it was killed. The chain decks were unaffected, because signoff
+  copies their logic into the run folder. The calibration bench now copies the logic into its
+  run folder too and names it there, and the d_cosim test runs in a folder with capitals.
+
 ## Crossed corners
 
 `make crossed` runs every block's benches and the chain at six corners that cross the locked
