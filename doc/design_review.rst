@@ -380,7 +380,8 @@ had no part in it, with the specification, the plan and the chain's stop edges.
 
 The covering runs of the delay match: ``signoff sim signoff/odiris.toml`` of ``chain``,
 ``tia_ac``, ``loop_tia``, ``loop_replica``, ``mismatch_chain``, ``model`` and ``model_check``
-with the TIA and replica extracted and 0.27 pF a side (tt, ss_hot, ss_cold, ff_cold):
+with the TIA and replica extracted and 0.27 pF a side (tt, ss_hot, ss_cold, ff_cold). The
+clean-clone CI run of 63e5e80 gave the same figures.
 
 - D1 to D4 and D6: ``walk_ps`` 88.5, 100.2, 104.6 and 78.0 ps at codes 15, 16 and the code
   found. At equal select signal the gc-on edges now come between 49.6 ps before and 0.5 ps

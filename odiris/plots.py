@@ -100,8 +100,8 @@ def walk(root, out):
     markers = ["o", "s", "^", "v"]
     for axes, corner in zip(grid.flat, CORNERS):
         rows = stop_delays(run_folder(root, "chain", corner))
-        earliest = min(delay for _, _, amplitude, delay in rows if amplitude >= 1.8)
         for index, segment in enumerate(sorted({row[0] for row in rows})):
+            earliest = min(d for s, _, a, d in rows if s == segment and a >= 1.8)
             for gc, style in (("off", "-"), ("on", ":")):
                 points = sorted((a, d - earliest) for s, g, a, d in rows if s == segment and g == gc and a >= 1.8)
                 if points:

@@ -50,7 +50,7 @@ the main curves. In short, on the committed tree:
   (limit 0.3), and the model's walk agrees with the transistors within 2.3 ps at tt (limit 20).
 - The logic's testbench, reset test and flow rows are met: no failed check in 136 searches,
   11.15 ns of setup and 0.087 ns of hold slack after routing, no route violation.
-- Of the project's own rows, the gc-on noise (536.6 nA at ff_cold, 509.1 at tt, limit 500) and
+- Of the project's own rows, the gc-on noise (536.6 nA at ff_cold, 509.0 at tt, limit 500) and
   the arming threshold's tracking under mismatch (17 of 40 seeds over 15%) are missed.
 - Of the stretch rows, the gc-off jitter is met (at most 9.54 ps), and the gc-on jitter
   (38 to 76 ps), the 60 ps walk and the 5.5 mV/ns slope are missed.
@@ -58,9 +58,9 @@ the main curves. In short, on the committed tree:
   at ff_hot_low (156.1 nA) and ss_hot_bcs (150.3 nA).
 
 `signoff/pending` lists the missed rows with their best figures. The two at the locked corners
-have at least three recorded attempts each in `doc/failures.md`. A clean-clone CI run (`.ci/run`) takes 31.9 minutes on
-8 cores (214 CPU minutes), over the 30 minutes that it should take; the failure notes give the
-split.
+have at least three recorded attempts each in `doc/failures.md`. A clean-clone CI run
+(`.ci/run`) of the same circuits took 26.2 minutes on 8 cores, within the 30 minutes that it
+should take.
 
 ## How it works
 

@@ -78,7 +78,7 @@ an LSB, so the code found leaves at most half an LSB of offset. A search takes 3
 ## Electrical characteristics
 
 All figures come from `signoff run signoff/odiris.toml` in the clean-clone CI run of commit
-090e7cd, whose circuits, benches and logic are those of this release. The TIA
+63e5e80, whose circuits, benches and logic are those of this release. The TIA
 and the replica are simulated on their extracted layouts (capacitance only) in every bench
 that contains them. The other blocks are simulated on their schematics with junction areas and
 the estimated wire loads of `cells/odiris.spice`. Rows with mismatch give the range over the
@@ -88,23 +88,23 @@ schematic alone or the model.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | view | status |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance, disabled replica attached (Ohm) | 3200 to 4800 | 3848 | 4208 | 4237 | 3487 | `tia_ac` | extracted | met |
-| bandwidth, disabled replica attached (MHz) | at least 250 | 370.2 | 287.5 | 344.0 | 458.6 | `tia_ac` | extracted | met |
-| input noise to 1 GHz, gc off (nA) | at most 150 | 136.2 | 130.2 | 118.1 | 144.6 | `tia_noise` | extracted | met |
-| TIA phase margin, worse setting (deg) | at least 55 | 61.7 | 66.5 | 63.5 | 57.4 | `loop_tia` | extracted | met |
-| TIA common-mode margin (deg) | at least 55 | 94.3 | 97.2 | 94.8 | 93.1 | `loop_tia` | extracted | met |
-| replica phase margin, gc on (deg) | at least 55 | 84.2 | 87.0 | 89.5 | 79.3 | `loop_replica` | extracted | met |
+| bandwidth, disabled replica attached (MHz) | at least 250 | 370.2 | 287.5 | 344.0 | 458.5 | `tia_ac` | extracted | met |
+| input noise to 1 GHz, gc off (nA) | at most 150 | 136.0 | 130.1 | 118.0 | 144.5 | `tia_noise` | extracted | met |
+| TIA phase margin, worse setting (deg) | at least 55 | 61.6 | 66.4 | 63.5 | 57.3 | `loop_tia` | extracted | met |
+| TIA common-mode margin (deg) | at least 55 | 94.2 | 97.2 | 94.8 | 93.1 | `loop_tia` | extracted | met |
+| replica phase margin, gc on (deg) | at least 55 | 83.1 | 86.0 | 88.3 | 78.1 | `loop_replica` | extracted | met |
 | replica common-mode margin (deg) | at least 55 | 77.9 | 78.1 | 77.9 | 77.9 | `loop_replica` | extracted | met |
-| start-up settling after the ramp (ns) | at most 1000 | 181.7 | 276.5 | 253.4 | 102.6 | `startup` | extracted | met |
+| start-up settling after the ramp (ns) | at most 1000 | 181.8 | 276.5 | 257.6 | 105.6 | `startup` | extracted | met |
 | stop errors, whole chain | 0 | 0 | 0 | 0 | 0 | `chain` | extracted | met |
-| walk, 2 to 200 uA (ps) | at most 120 | 116.1 | 127.9 | 119.3 | 93.2 | `chain` | extracted | missed at ss_hot |
+| walk, 2 to 200 uA (ps) | at most 120 | 88.5 | 100.2 | 104.6 | 78.0 | `chain` | extracted | met |
 | walk, stretch (ps) | at most 60 | as above | | | | `chain` | extracted | missed (stretch) |
 | power, gc on (mW) | at most 18 | 13.06 | | | | `power` | extracted | met |
 | trim range (mV) | at least 6 | 6.95 | 7.56 | 7.37 | 6.39 | `trim` | schematic | met |
 | offset after calibration (mV) | at most 0.3 | 0.003 to 0.205 | 0.015 to 0.194 | 0.008 to 0.173 | 0.046 to 0.196 | `calibration` | schematic | met |
 | offset before trim (mV) | reported | -0.43 to 3.29 | -0.68 to 3.01 | -0.41 to 3.54 | -0.40 to 3.40 | `calibration` | schematic | reported |
-| model walk against transistors (ps) | at most 20 | 2.8 | | | | `model_check` | model and extracted | met |
-| jitter at 20 uA, gc off, stretch (ps rms) | at most 15 | 6.75 | 9.55 | 6.39 | 5.85 | `model` | model | met (stretch) |
-| jitter at 20 uA, gc on, stretch (ps rms) | at most 15 | 48.9 | 75.8 | 49.0 | 38.1 | `model` | model | missed (stretch) |
+| model walk against transistors (ps) | at most 20 | 2.3 | | | | `model_check` | model and extracted | met |
+| jitter at 20 uA, gc off, stretch (ps rms) | at most 15 | 6.75 | 9.54 | 6.38 | 5.84 | `model` | model | met (stretch) |
+| jitter at 20 uA, gc on, stretch (ps rms) | at most 15 | 49.3 | 76.3 | 49.2 | 38.2 | `model` | model | missed (stretch) |
 | logic testbench failures | 0 | 0 | | | | `rtl` | RTL | met |
 | logic searches checked | at least 32 | 136 | | | | `rtl` | RTL | met |
 | logic setup slack, slow and fast (ns) | at least 0 | 11.15 | | | | `flow` | routed | met |
@@ -118,64 +118,67 @@ The project adds rows of its own, which gate CI like the specification's:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | view | status |
 |---|---|---|---|---|---|---|---|---|
-| input noise to 1 GHz, gc on, at the select (nA) | at most 500 | 516.0 | 498.1 | 432.6 | 539.8 | `tia_noise` | extracted | missed at tt and ff_cold |
+| input noise to 1 GHz, gc on, at the select (nA) | at most 500 | 509.0 | 486.8 | 424.7 | 536.6 | `tia_noise` | extracted | missed at tt and ff_cold |
 | offset at the select, gc on, 10 seeds (mV) | at most 20 | 0.89 to 14.6 | 0.43 to 12.4 | 0.54 to 16.5 | 1.17 to 15.8 | `offset_gc_on` | extracted | met |
 | offset left by the search, 10 seeds (mV) | at most 0.29 | as the offset after calibration | | | | `calibration` | schematic | met |
 | offset left by the search with the input's noise, 4 seeds (mV) | at most 0.3 | 0.125 to 0.214 | | | | `calibration_noisy` | schematic | met |
-| walk at the code found, 4 seeds (ps) | at most 120 | | 66.0 to 115.6 | 52.6 to 107.7 | | `mismatch_chain` | extracted | met |
+| walk at the code found, 4 seeds (ps) | at most 120 | | 72.0 to 108.5 | 43.3 to 88.1 | | `mismatch_chain` | extracted | met |
 | stop errors at the code found, 4 seeds | 0 | | 0 | 0 | | `mismatch_chain` | extracted | met |
 | arming threshold against V(arm_th)/50, 10 seeds (%) | at most 15 | 5.0 to 41.6 | 2.9 to 44.2 | 6.2 to 35.1 | 3.2 to 38.0 | `arm_threshold` | extracted | missed (17 of 40 seeds) |
-| arming margin to the 0.5 uA peak, 10 seeds (mV) | at least 1 | 1.22 to 2.56 | 1.13 to 2.43 | 1.15 to 2.42 | 1.38 to 2.79 | `arm_threshold` | extracted | met |
+| arming margin to the 0.5 uA peak, 10 seeds (mV) | at least 1 | 1.21 to 2.56 | 1.13 to 2.43 | 1.15 to 2.42 | 1.38 to 2.79 | `arm_threshold` | extracted | met |
 | arming margin to the 2 uA peak, 10 seeds (mV) | at least 1 | 3.48 to 4.78 | 3.60 to 4.87 | 4.16 to 5.34 | 3.03 to 4.36 | `arm_threshold` | extracted | met |
-| slope at the gain-stage input, stretch (mV/ns) | at least 5.5 | 4.08 | 3.22 | 3.81 | 4.81 | `chain` | extracted | missed (stretch) |
+| slope at the gain-stage input, stretch (mV/ns) | at least 5.5 | 4.08 | 3.06 | 3.62 | 4.70 | `chain` | extracted | missed (stretch) |
 | differentiator R C (ns) | 0.45 to 0.9 | 0.659 | | | | `model` | model | met |
 
 ## Gain control
 
 With `gc` low the replica is disabled, and the TIA must not notice it. At tt the TIA alone gives
-3844 Ohm, 476.6 MHz and 125.0 nA of input noise, and with the disabled replica attached 3848 Ohm,
-370.2 MHz and 136.2 nA (`tia_ac`, `tia_noise`, extracted). The replica costs 22% of the bandwidth
-through its input capacitance and its open feedback switch, and 19% of the noise power. Every
+3844 Ohm, 476.5 MHz and 124.9 nA of input noise, and with the disabled replica attached 3848 Ohm,
+370.2 MHz and 136.0 nA (`tia_ac`, `tia_noise`, extracted). The replica costs 22% of the bandwidth
+through its input capacitance and its open feedback switch, and adds 19% to the noise power. Every
 corner keeps both rows with the replica attached.
 
 ![Transimpedance at tt](response.png)
 
-With `gc` high the replica takes 0.898 to 0.905 of the input current at 10 MHz and 0.910 to 0.920
-at 300 MHz over the corners, and ten times the gc-on transimpedance at the select (3309 to 4432
+With `gc` high the replica takes 0.895 to 0.905 of the input current at 10 MHz and 0.912 to 0.920
+at 300 MHz over the corners, and ten times the gc-on transimpedance at the select (3308 to 4431
 Ohm) stays close to the gc-off one, so the 20 uA gc-on pulse looks like the 2 uA gc-off pulse.
-Its input noise at the select's output is 432.6 to 539.8 nA to 1 GHz. The two sides' 444 Ohm and
+Its input noise at the select's output is 424.7 to 536.6 nA to 1 GHz. The two sides' 444 Ohm and
 4.07 kOhm feedback resistors alone give 264 to 321 nA (`noise_floor_gc_on_na`), so the
 amplifiers add about as much again. Above 100 MHz the gc-on density follows the feedback floor
 within a factor of two.
 
 ![Input-referred noise at tt](noise.png)
 
-The gc-on minus gc-off group delay at the select is -9.2, -75.0, -31.0 and +24.6 ps at tt,
-ss_hot, ss_cold and ff_cold. It is the largest single term of the walk at ss_hot.
+In the pulse the gc-on front end answers sooner than the gc-off one. Without a correction the
+gc-on stop edges came 52 to 93 ps before the gc-off edges of the same select signal at every
+corner, which the group delays at 100 MHz do not show. With `gc` high a 0.27 pF capacitor on
+each select output delays the replica's signal behind the select's gates by 25 to 58 ps over the
+corners, and the gc-on minus gc-off group delay at the select is now +23.2, -26.3, +14.7 and
++43.2 ps at tt, ss_hot, ss_cold and ff_cold.
 
 ## Walk
 
 The chain times every stop case at the code that the start-up search found and again at codes 15
 and 16, whose residual offsets are half an LSB of opposite sign. The curves below give each
-stop's delay against the earliest at that corner.
+stop's delay against the earliest stop of the same code at that corner.
 
 ![Stop delay against amplitude](walk.png)
 
 | corner | code found | walk at the code found (ps) | at code 15 | at code 16 | slope at the gain-stage input (mV/ns) | model walk (ps) |
 |---|---|---|---|---|---|---|
-| tt | 15 | 115.9 | 116.1 | 105.2 | 4.08 | 110.2 |
-| ss_hot | 15 | 127.9 | 127.9 | 113.3 | 3.22 | 124.7 |
-| ss_cold | 15 | 119.3 | 119.3 | 115.4 | 3.81 | 118.6 |
-| ff_cold | 16 | 92.1 | 93.2 | 91.5 | 4.81 | 91.2 |
+| tt | 15 | 77.4 | 77.3 | 88.5 | 4.08 | 86.7 |
+| ss_hot | 15 | 92.8 | 92.8 | 100.2 | 3.06 | 97.0 |
+| ss_cold | 15 | 75.7 | 75.6 | 104.6 | 3.62 | 97.3 |
+| ff_cold | 16 | 78.0 | 70.1 | 78.0 | 4.70 | 68.7 |
 
-The walk at ss_hot misses the 120 ps limit. At the slow corner the TIA's gc-on response runs
-about 75 ps ahead of the gc-off one, and half an LSB of residual moves the smallest pulses by
-about 75 ps because the zero crossing at the gain-stage input is only about 3.2 mV/ns steep. The
-model shows the same split (walk 111.9 ps for a positive residual and 124.7 ps for a negative
-one at ss_hot). At ss_cold the walk (119.3 ps) lies within 1 ps of the limit, and there the
-chain's figure moves by 2.5 ps between ngspice's truncation tolerances of 1 and 7, so that corner
-has no margin either. Under mismatch the walk at the code found stays within 120 ps in all eight
-seeds at ss_hot and ss_cold (52.6 to 115.6 ps), because a seed's residual is seldom a full half LSB.
+The walk meets 120 ps at every corner, by 15.4 ps at ss_cold. At code 15 the 2 uA gc-off stop
+is the latest, as half an LSB of residual moves the smallest pulses by about 70 ps at the 3.1
+mV/ns of ss_hot. At code 16 the residual has the other sign, the small pulses come early, and
+the 200 uA gc-on stop, which the front end's compression delays, is the latest. The chain's
+walk at ss_cold moves by about 2.5 ps between ngspice's truncation tolerances of 1 and 7. Under
+mismatch the walk at the code found stays within 108.5 ps in all eight seeds at ss_hot and
+ss_cold.
 
 ## Trim and calibration
 
@@ -249,11 +252,10 @@ between blocks keep the estimated loads of `cells/odiris.spice`.
 
 ## Limitations
 
-- The walk misses 120 ps at ss_hot (127.9 ps). Eight attempts on the timing path are recorded
-  in `doc/failures.md`.
-- The walk at ss_cold (119.3 ps) meets the limit by less than the chain's numerical uncertainty
-  there (about 2.5 ps).
-- The gc-on input noise misses the project's own 500 nA at tt and ff_cold (516.0 and 539.8 nA).
+- The gc-on input noise misses the project's own 500 nA at tt and ff_cold (509.0 and 536.6 nA).
+- At corners that cross the four above (`make crossed`, README), the walk misses at ss
+  transistors, 1.14 V and 100 C with bcs passives (154.9 ps), and the input noise at ff and at
+  ss transistors, 1.14 V and 100 C with bcs passives (156.1 and 150.3 nA).
 - The arming threshold tracks V(arm_th)/50 within 2.9 to 6.7% without mismatch, but its offset
   (about 0.45 mV sigma at the TIA output) takes 17 of 40 seeds beyond 15% at V(arm_th) = 0.1 V.
   The margins to the 0.5 and 2 uA pulses at V(arm_th) = 0.2 V hold in every seed.

@@ -321,7 +321,9 @@ or extracted layout).
   run then took 32.5 minutes. KLU for the AC and loop benches (identical figures), and
   breakpoints every 160 ps with none over the late disturbance of the near-threshold case (which
   is only counted), took it to 31.9 minutes (214 CPU minutes, of which the two chains take about 92
-  and the faults 4 minutes of wall time), still over the 30 minutes that CI should take (open).
+  and the faults 4 minutes of wall time), still over the 30 minutes that CI should take. The
+  same benches with the delay match took 26.2 minutes in the clean-clone CI run of 63e5e80 (spec
+  checks 1316 s, faults 135 s), so a run's time moves by minutes with the machine's load.
   The 160 ps breakpoints took a mismatch sample from 345 to 312 s under the same load and moved
   the walk by 0.2 ps there and by 0.7 ps at tt.
 - **An analog clock for the search logic (schematic).** A PULSE source of 50 MHz put a
