@@ -20,7 +20,7 @@ XRNN rinn gc outn vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XTNP
 XRPN rinn gcb outn vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
 
 * DELAY MATCH, ON WITH GC HIGH
-* At equal select signal the gc-on stop edges come 52 to 67 ps before the gc-off ones, which the
+* At equal select signal the gc-on stop edges come 52 to 93 ps before the gc-off ones, which the
 * walk cannot afford. With gc high each output gets a capacitance to vss behind the replica
 * gates' on-resistance. Each side has its own switch node, because a shared node would act as
 * ground for the differential signal in both settings.
