@@ -235,10 +235,11 @@ or extracted layout).
   Its PMOS loads at 0.96 of the width give -1.2 to +2.6% at every corner.
 - **The replica alone fell to 189 MHz at ss_hot with a 2.33 pF branch (extracted).** The branch
   is 2.14 pF, which leaves the gc-on minus gc-off delay at -9.5, -75.5, -31.3 and +24.4 ps at tt,
-  ss_hot, ss_cold and ff_cold. Open: the gc-off setting slows 1.40 times from tt to ss_hot with
+  ss_hot, ss_cold and ff_cold. Left as it is: the gc-off setting slows 1.40 times from tt to ss_hot with
   the disabled replica's 290 fF on `pd`, the gc-on setting 1.31 times, and no branch setting
   tracks both. A wider branch switch, a smaller feedback switch, the branch resistor, a shunt
-  capacitor at the branch and extra output load were tried.
+  capacitor at the branch and extra output load were tried. The stop edges are now matched at the
+  output select instead (below, under Start-up search and model).
 - **Magic exits 0 after a Tcl error in a layout script.** The build still fails, because the post
   step then finds no GDS; the Magic log in `build/layout/` gives the cause.
 
@@ -253,12 +254,12 @@ or extracted layout).
   sensor is far slower.
 - **A chain run of 7.3 CPU minutes.** A 0.5 ns step limit everywhere and 10 ps breakpoints over
   6.5 ns windows. Now 2 ns and 20 ps over 4.7 ns, about 4.4 minutes at tt.
-- **Walk of 204 ps at ss_hot (open).** At trim code 15 the 2 uA edge comes 145 ps and the gc-on
+- **Walk of 204 ps at ss_hot (closed by the delay match below).** At trim code 15 the 2 uA edge comes 145 ps and the gc-on
   20 uA edge 205 ps after the 20 uA gc-off edge. Codes 15 and 16 move the 2 uA edge by 161 ps, so
   one LSB (0.48 mV at ss_hot) costs about 330 ps/mV, a slope of only 3 mV/ns at the gain-stage
   input, where the slow ss_hot TIA (267 MHz) and the calibration switches leave little of the
   pulse's curvature. The gc-on 20 uA pulse (6.7 mV) adds its smaller slope and the 25 ps
-  group-delay difference of the two settings at ss_hot. Not fixed yet. The directions are a
+  group-delay difference of the two settings at ss_hot. The directions tried first were a
   longer CR time constant at the same I R LSB (twice the return resistance, half the DAC unit),
   which doubles the slope, and a TIA that keeps more bandwidth at ss_hot.
 - **Second walk attempt, not kept.** Twice the return resistance (1.95 kOhm) with half the DAC
