@@ -1,11 +1,15 @@
 * Next stages as cells/odiris.spice wires them: the output select, the real shaper with cal low,
-* its outputs loaded like the timing comparator inputs, the real arming comparator and the
-* estimated wire loads
-.subckt output_load outp outn routp routn gc selp seln vref ib_shp ib_arm vdd
+* the real timing comparator at code 16 on its outputs and on the gain-stage inputs, the real
+* arming comparator and the estimated wire loads
+.subckt output_load outp outn routp routn gc selp seln vref ib_shp ib_tc ib_arm vdd
 Xselect outp outn routp routn gc selp seln vdd 0 output_select
 Xshaper selp seln vref vref trimp trimn 0 shp shn ib_shp vdd 0 shaper
-Cshp shp 0 50f
-Cshn shn 0 50f
+Xtiming shp shn 0 0 0 0 vdd 0 trimp trimn crossing ib_tc vdd 0 timing_comparator
+Ccrossing crossing 0 60f
+XCwshp shp 0 cparasitic c=8f
+XCwshn shn 0 cparasitic c=8f
+XCwtp trimp 0 cparasitic c=8f
+XCwtn trimn 0 cparasitic c=8f
 Varm_th arm_th 0 0.2
 Xarming selp seln arm_th arm ib_arm vdd 0 arming_comparator
 Carm arm 0 10f
@@ -28,7 +32,7 @@ XCwpdb pdb 0 cparasitic c=15f
 Rgc gc_source gc 1k
 Xtia pd pdb tfbp tfbn outp outn tcmo1 tcmi1 tcmo2 tcmi2 gc ib_tia vdd 0 tia
 Xreplica pd pdb rfbp rfbn routp routn rcmo1 rcmi1 rcmo2 rcmi2 gc ib_rep vdd 0 replica
-Xload outp outn routp routn gc selp seln vref ib_shp ib_arm vdd output_load
+Xload outp outn routp routn gc selp seln vref ib_shp ib_tc ib_arm vdd output_load
 .ends
 
 * The same with every loop closed, as the top level wires it
@@ -46,5 +50,5 @@ XCwpdb pdb 0 cparasitic c=15f
 Rgc gc_source gc 1k
 Xtia pd pdb pd pdb outp outn cmt1 cmt1 cmt2 cmt2 gc ib_tia vdd 0 tia
 Vidle idle 0 0.6
-Xload outp outn idle idle gc selp seln vref ib_shp ib_arm vdd output_load
+Xload outp outn idle idle gc selp seln vref ib_shp ib_tc ib_arm vdd output_load
 .ends
