@@ -204,6 +204,18 @@ def differentiated_pulse(front_end, differentiator, amplitude):
     return time, respond(differentiator, time, select)
 
 
+def high_frequency_gain(differentiator):
+    """Share of the select's swing that reaches the gain-stage input above the CR corner.
+
+    For s R C / (1 + s tau) this is R C / tau, the series capacitor over the
+    whole capacitance at the gain-stage input. The fitted section's gain is
+    multiplied by its dominant pole, the one nearest the origin.
+    """
+    if differentiator.origin != 1:
+        raise ModelError(f"a differentiator has one zero at the origin, not {differentiator.origin}")
+    return float(differentiator.gain * np.min(np.abs(differentiator.poles)))
+
+
 def gain_stage_input(parameters, amplitude, setting):
     return differentiated_pulse(parameters.front_end[setting], parameters.differentiator, amplitude)
 

@@ -416,6 +416,7 @@ def report(parameters, extras, folder):
     differentiator = parameters.differentiator
     lines.append(f"differentiator_rc_ns = {differentiator.gain * 1e9:.4f}")
     lines.append(f"differentiator_tau_ns = {1e9 / abs(differentiator.poles).min():.4f}")
+    lines.append(f"differentiator_gain = {model.high_frequency_gain(differentiator):.4f}")
     lines.append(f"preamp_gain = {parameters.preamp.gain:.2f}")
     for setting in model.SETTINGS:
         lines.append(f"compression_{setting}_ps = "

@@ -101,6 +101,26 @@ def test_a_trip_above_the_peak_cannot_be_timed():
         model.falling_crossing(time, output, output.max() * 1.1)
 
 
+# DIFFERENTIATOR GAIN
+
+def test_high_frequency_gain_is_rc_over_tau():
+    divided = Section(0.66e-9, 1, np.array([], dtype=complex), np.array([-1 / 1.06e-9], dtype=complex))
+    assert model.high_frequency_gain(divided) == pytest.approx(0.66 / 1.06, rel=1e-9)
+    assert model.high_frequency_gain(cr(0.66e-9)) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_high_frequency_gain_takes_the_dominant_pole_in_either_order():
+    poles = [-1 / 1.2e-9, -1 / 0.05e-9, complex(-2e10, 3e10), complex(-2e10, -3e10)]
+    for order in (poles, poles[::-1]):
+        section = Section(0.6e-9, 1, np.array([-1 / 0.04e-9], dtype=complex), np.array(order, dtype=complex))
+        assert model.high_frequency_gain(section) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_high_frequency_gain_needs_a_differentiator():
+    with pytest.raises(ModelError):
+        model.high_frequency_gain(one_pole(1e-9))
+
+
 # WORST PICK
 
 def stops(times):
