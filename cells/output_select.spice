@@ -23,9 +23,11 @@ XRPN rinn gcb outn vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
 * At equal select signal the gc-on stop edges come 52 to 93 ps before the gc-off ones, which the
 * walk cannot afford. With gc high each output gets a capacitance to vss behind the replica
 * gates' on-resistance. Each side has its own switch node, because a shared node would act as
-* ground for the differential signal in both settings.
-XCDP outp dlp cap_cmim w=13.4u l=13.4u ; 0.27 pF, 25 to 58 ps later over the corners
-XCDN outn dln cap_cmim w=13.4u l=13.4u ; as XCDP
+* ground for the differential signal in both settings. The 0.75 pF differentiator slows the
+* TIA's output more than the replica's, which took the model's gc-on lead at ss_hot from 60 to
+* 73 ps, so the capacitance grew from 0.27 to 0.4 pF.
+XCDP outp dlp cap_cmim w=16.3u l=16.3u ; 0.4 pF, sized on the model at ss_hot and the chain
+XCDN outn dln cap_cmim w=16.3u l=16.3u ; as XCDP
 XSDP dlp gc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; 69 Ohm at ss_cold, 7 fF off
 XSDN dln gc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; as XSDP
 .ends

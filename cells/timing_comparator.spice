@@ -82,97 +82,108 @@ XMI2P out drive vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; three times XMI1P, driv
 XMI2N out drive vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; three times XMI1N, drives crossing
 
 * DAC REFERENCE MIRROR
-* The 5 uA copy is cascoded so that its Vds equals that of the ib diode at every corner.
+* The 10 uA copy is cascoded so that its Vds equals that of the ib diode at every corner.
 * Without the cascode the unit current moved by 8 % between corners.
-XMRM dacsource ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; one 2 um finger, 5 uA copy
-XMRC dacgate cascode dacsource vss sg13_lv_nmos w=2u l=0.5u ng=1 ; cascode, same unit size
+XMRM dacsource ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; two 2 um fingers, 10 uA copy
+XMRC dacgate cascode dacsource vss sg13_lv_nmos w=4u l=0.5u ng=2 ; cascode, same fingers
 XMCM cascodeload ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; one finger, cascode bias current
 XMCL cascodeload cascodeload vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; PMOS diode of the cascode bias
 XMCS cascode cascodeload vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; 1:1 copy of the cascode bias
 XMCT cascode cascode cascodebottom vss sg13_lv_nmos w=2u l=0.5u ng=1 ; diode, lifts the cascode gate one Vgs
 XMCB cascodebottom cascodebottom vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; diode at the ib finger density
-XMRD dacgate dacgate vdd vdd sg13_lv_pmos w=66u l=10u ng=33 $ 33 units at 5 uA
+XMRD dacgate dacgate vdd vdd sg13_lv_pmos w=160u l=5u ng=40 $ 40 units at 10 uA
+
+* STEERING LEVEL
+* An on steering switch has its gate at steer rather than at vss, so it runs saturated as a
+* cascode and hides the bit node's capacitance from the gain-stage input. steer sits one Vsg
+* of a switch at forty times the unit current density below vdd, which leaves the bit nodes
+* 0.16 to 0.22 V below vdd and the switches 0.15 V or more of Vds at the slow corners.
+XMSA steer steer vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ; diode at forty times the switch density
+XMSB steer ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; one finger, 5 uA
 
 * TRIM DAC
 * A set bit steers its units into trimn, which raises the trip point. Each steering switch is
-* as wide as its bit is heavy, so every unit sees the same drop and the same Vds.
+* drawn as one 0.15 um finger for each unit of its bit, so every switch runs at the same
+* current density and every bit node sits at the same level.
 * bit 4
-XU4_0 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_1 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_2 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_3 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_4 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_5 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_6 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_7 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_8 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_9 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_10 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_11 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_12 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_13 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_14 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU4_15 bit4 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XS4P bit4 trim4buf trimp vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; 0.5 um a unit, 16 units
-XS4N bit4 trim4inv trimn vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; 0.5 um a unit, 16 units
+XU4_0 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_1 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_2 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_3 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_4 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_5 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_6 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_7 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_8 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_9 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_10 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_11 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_12 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_13 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_14 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU4_15 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XS4P bit4 trim4buf trimp vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 ; one 0.15 um finger a unit, 16 units
+XS4N bit4 trim4inv trimn vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 ; one 0.15 um finger a unit, 16 units
 XI4AP trim4inv trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI4AN trim4inv trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI4AN trim4inv trim4 steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 XI4BP trim4buf trim4inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI4BN trim4buf trim4inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI4BN trim4buf trim4inv steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 
 * bit 3
-XU3_0 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU3_1 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU3_2 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU3_3 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU3_4 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU3_5 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU3_6 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU3_7 bit3 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XS3P bit3 trim3buf trimp vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; 0.5 um a unit, 8 units
-XS3N bit3 trim3inv trimn vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; 0.5 um a unit, 8 units
+XU3_0 bit3 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU3_1 bit3 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU3_2 bit3 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU3_3 bit3 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU3_4 bit3 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU3_5 bit3 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU3_6 bit3 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU3_7 bit3 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XS3P bit3 trim3buf trimp vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 ; one 0.15 um finger a unit, 8 units
+XS3N bit3 trim3inv trimn vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 ; one 0.15 um finger a unit, 8 units
 XI3AP trim3inv trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI3AN trim3inv trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI3AN trim3inv trim3 steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 XI3BP trim3buf trim3inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI3BN trim3buf trim3inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI3BN trim3buf trim3inv steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 
 * bit 2
-XU2_0 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU2_1 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU2_2 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU2_3 bit2 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XS2P bit2 trim2buf trimp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 0.5 um a unit, 4 units
-XS2N bit2 trim2inv trimn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 0.5 um a unit, 4 units
+XU2_0 bit2 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU2_1 bit2 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU2_2 bit2 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU2_3 bit2 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XS2P bit2 trim2buf trimp vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 ; one 0.15 um finger a unit, 4 units
+XS2N bit2 trim2inv trimn vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 ; one 0.15 um finger a unit, 4 units
 XI2AP trim2inv trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI2AN trim2inv trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI2AN trim2inv trim2 steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 XI2BP trim2buf trim2inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI2BN trim2buf trim2inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI2BN trim2buf trim2inv steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 
 * bit 1
-XU1_0 bit1 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XU1_1 bit1 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XS1P bit1 trim1buf trimp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 0.5 um a unit, 2 units
-XS1N bit1 trim1inv trimn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 0.5 um a unit, 2 units
+XU1_0 bit1 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XU1_1 bit1 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XS1P bit1 trim1buf trimp vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 ; one 0.15 um finger a unit, 2 units
+XS1N bit1 trim1inv trimn vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 ; one 0.15 um finger a unit, 2 units
 XI1AP trim1inv trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI1AN trim1inv trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI1AN trim1inv trim1 steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 XI1BP trim1buf trim1inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI1BN trim1buf trim1inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI1BN trim1buf trim1inv steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 
 * bit 0
-XU0_0 bit0 dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; matched unit of the DAC, 0.15 uA
-XS0P bit0 trim0buf trimp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; 0.5 um a unit, 1 unit
-XS0N bit0 trim0inv trimn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; 0.5 um a unit, 1 unit
+XU0_0 bit0 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
+XS0P bit0 trim0buf trimp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; one 0.15 um finger a unit, 1 unit
+XS0N bit0 trim0inv trimn vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; one 0.15 um finger a unit, 1 unit
 XI0AP trim0inv trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI0AN trim0inv trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI0AN trim0inv trim0 steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 XI0BP trim0buf trim0inv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small inverter, static trim bit
-XI0BN trim0buf trim0inv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small inverter, static trim bit
+XI0BN trim0buf trim0inv steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, static trim bit
 
 * HALF-LSB SHIFT
 * While cal is high one more unit flows into trimp and lowers the trip point by half an LSB.
 * Otherwise it is dumped to vss.
-XUH half dacgate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; one unit, half an LSB
-XSH half calinv trimp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; 0.5 um, one unit as bit 0
+XUH half dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; one unit, half an LSB
+XSH half calsteer trimp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; one unit as bit 0
 XDH half calinv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; 0.5 um dump switch, one unit
 XICP calinv cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; cal inverter, small, static input
 XICN calinv cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; cal inverter, small, static input
+XISP calsteer cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; cal inverter to steer
+XISN calsteer cal steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low level steer, as the trim bits
 .ends
