@@ -26,7 +26,10 @@ LAST_CODE = 31
 FIT_LOW, FIT_HIGH = 5e6, 5e9
 FIT_CHECK_HIGH = 2e9    # the fit must hold within FIT_LIMIT up to here
 FIT_LIMIT = 0.05
-ORDERS = {"front_end": (3, 5, 0), "differentiator": (1, 3, 1), "preamp": (1, 4, 0)}
+# Each section is fitted at every order listed for it, and the fit with the smallest error is kept.
+# The gc-on front end carries the select's delay match, whose extra pole a 3/5 fit missed by 5.3%
+# at one crossed corner.
+ORDERS = {"front_end": [(3, 5, 0), (4, 6, 0)], "differentiator": [(1, 3, 1)], "preamp": [(1, 4, 0)]}
 
 # noise band; below it the noise moves the trip between pulses like an offset
 NOISE_LOW, NOISE_HIGH = 1e4, 1e10
@@ -234,12 +237,25 @@ def fit_error(section_table, frequency, response):
     return float(np.max(np.abs(section.response(frequency[inside]) / response[inside] - 1)))
 
 
+def best_fit(frequency, response, orders):
+    """The fit with the smallest error over the orders given, and that error."""
+    best = None
+    for zeros, poles, origin in orders:
+        try:
+            table = fit_section(frequency, response, zeros, poles, origin)
+            error = fit_error(table, frequency, response)
+        except model.ParameterError:
+            continue
+        if best is None or error < best[1]:
+            best = (table, error)
+    if best is None:
+        raise BenchError("no order gave a usable fit")
+    return best
+
+
 def fit(name, frequency, response):
-    zeros, poles, origin = ORDERS[name]
     inside = (frequency >= FIT_LOW) & (frequency <= FIT_HIGH)
-    table = fit_section(frequency[inside], response[inside], zeros, poles, origin)
-    error = fit_error(table, frequency[inside], response[inside])
-    return table, error
+    return best_fit(frequency[inside], response[inside], ORDERS[name])
 
 
 # BLOCK RUNS

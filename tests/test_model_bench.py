@@ -116,3 +116,29 @@ def test_a_pole_fitted_into_the_right_half_plane_is_mirrored():
     table = model_bench.fit_section(frequency, response, 1, 4, 0)
     assert all(pole[0] < 0 for pole in table["poles_hz"])
     assert model_bench.fit_error(table, frequency, response) < 0.05
+
+
+# ORDER OF THE FIT
+
+def four_poles(frequency):
+    s = 2j * np.pi * frequency
+    pole = 2 * np.pi * complex(-200e6, 250e6)
+    far = 2 * np.pi * complex(-900e6, 600e6)
+    return 4000 / ((1 - s / pole) * (1 - s / pole.conjugate()) * (1 - s / far) * (1 - s / far.conjugate()))
+
+
+def test_best_fit_keeps_the_order_that_fits_in_either_order():
+    frequency = np.geomspace(5e6, 5e9, 61)
+    response = four_poles(frequency)
+    for orders in ([(0, 2, 0), (0, 4, 0)], [(0, 4, 0), (0, 2, 0)]):
+        table, error = model_bench.best_fit(frequency, response, orders)
+        assert len(table["poles_hz"]) == 4
+        assert error < 1e-6
+    _, low = model_bench.best_fit(frequency, response, [(0, 2, 0)])
+    assert low > 0.05
+
+
+def test_best_fit_fails_without_a_usable_order():
+    frequency = np.geomspace(5e6, 5e9, 61)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.best_fit(frequency, four_poles(frequency), [(3, 1, 0)])
