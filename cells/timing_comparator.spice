@@ -96,15 +96,16 @@ XMRD dacgate dacgate vdd vdd sg13_lv_pmos w=160u l=5u ng=40 $ 40 units at 10 uA
 * STEERING LEVEL
 * An on steering switch has its gate at steer rather than at vss, so it runs saturated as a
 * cascode and hides the bit node's capacitance from the gain-stage input. steer sits one Vsg
-* of a switch at forty times the unit current density below vdd, which leaves the bit nodes
-* 0.16 to 0.22 V below vdd and the switches 0.15 V or more of Vds at the slow corners.
-XMSA steer steer vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ; diode at forty times the switch density
+* of a switch at about twenty times its current density below vdd, which leaves the bit nodes
+* 0.15 to 0.26 V below vdd and the switches 0.15 V or more of Vds at the locked corners.
+XMSA steer steer vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ; diode at twenty times the switch density
 XMSB steer ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; one finger, 5 uA
 
 * TRIM DAC
 * A set bit steers its units into trimn, which raises the trip point. Each steering switch is
 * drawn as one 0.15 um finger for each unit of its bit, so every switch runs at the same
-* current density and every bit node sits at the same level.
+* current density and every bit node sits at the same level. The units are short and wide for
+* a low saturation voltage, as the bit nodes leave them only 0.15 V at ss_cold.
 * bit 4
 XU4_0 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA
 XU4_1 bit4 dacgate vdd vdd sg13_lv_pmos w=4u l=5u ng=1 ; matched unit of the DAC, 0.25 uA

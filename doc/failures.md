@@ -105,6 +105,41 @@ or extracted layout).
 - **Hysteresis and a delay that moved 40 ps with overdrive.** Strong cross-coupled feedback. The
   cross-coupled pair now runs at an eighth of the stage current, with no hysteresis.
 
+- **Differentiator gain of 0.63 into the gain-stage input (schematic).** The model's fit at
+  ss_hot gave a high-frequency gain of 0.629 and a 1.27 ns pole against the 0.66 ns of R Cs.
+  About 0.27 pF sat on `trimp` and `trimn` against the 0.45 pF capacitor: the 40/0.3 um gain
+  pair, the 24 um series calibration switches, the DAC's steering switches with the unit drains
+  behind them, and wire. We measured the parts with an AC current into the node at ss_hot: the
+  pair about 70 fF at 24 um, the DAC about 70 fF with 4 um units on triode switches. Fixed by
+  four changes: the calibration series switches are replaced by a switch across the select
+  outputs, the on steering switch runs saturated with its gate at `steer` so the bit node is
+  hidden, the pair is 24/0.3 um, and the CR is 0.75 pF with 0.88 kOhm and a 0.25 uA unit.
+  About 90 fF remains, and the model gives 0.878 to 0.904 at the locked corners.
+- **0.9 pF with 0.73 kOhm (schematic shaper, extracted TIA, not kept).** With a 32 um pair the
+  model gave only 0.845 at ss_hot, the TIA bandwidth at ss_hot fell from 288.8 to 269.9 MHz and
+  the gc-on minus gc-off group delay went from -24 to -97 ps (`tia_ac`). The select output's
+  steepest slope fell by about 16%, so the slope at the gain-stage input rose only 12% for a
+  34% higher gain. A larger Cs loads the TIA output more than it gains, so Cs stays at 0.75 pF.
+- **DNL of 0.017 LSB at ss_cold with saturated steering switches (schematic).** Single-finger
+  switches of 0.15 to 2.4 um ran at different Vsg, and the units, with 0.16 V of Vds at
+  ss_cold, followed their bit nodes. Each switch is now one 0.15 um finger a unit, and the DNL
+  is below 3e-4 LSB at every locked corner.
+- **Unit current tracking 1/R of rppd (schematic, not kept).** Half of the DAC reference came
+  from a supply-proportional divider forced across a 72 kOhm rppd by a small PMOS-input
+  amplifier. The I R product moved by 0.957 to 1.028 over the locked corners, against 0.92 to
+  1.09 for a fixed unit, and by 0.900 at ss_hot_bcs, where the trim span would then fall below
+  6 mV. The amplifier loop needs its own stability and start-up runs, which were not made, so
+  the LSB still follows rppd (0.409 to 0.485 mV). Open.
+- **Walk of 148.7 ps at ss_hot_bcs with the new differentiator (schematic, open).** The chain
+  at code 15 puts the 2 uA stop 131 ps after the 20 uA one, and at code 16 only 20 ps, with
+  3.66 mV/ns at the gain-stage input (2.94 before). The model (144.0 ps there) splits it into
+  the residual of half an LSB, about 55 ps, and the comparator's overdrive delay, 83 ps between
+  the 2 uA and 20 uA slopes against 38 ps at ss_hot, because the gain stage and the first three
+  comparator stages lose about half their gain with bcs loads (preamp gain 14.5 against 27.6).
+  A 1.25 times longer return resistor with a 0.2 uA unit took the model's walk to 132.1 ps
+  there and left ss_hot at 81.1 ps; it was not run on the chain. The comparator's gain must
+  stop following the load resistors' corner.
+
 ## Arming comparator and stop latch
 
 - **The first arming comparator never armed on 8 mV.** Gates referenced to vss, an uncascoded
