@@ -27,8 +27,8 @@ FIT_LOW, FIT_HIGH = 5e6, 5e9
 FIT_CHECK_HIGH = 2e9    # the fit must hold within FIT_LIMIT up to here
 FIT_LIMIT = 0.05
 # Each section is fitted at every order listed for it, and the fit with the smallest error is kept.
-# The gc-on front end carries the select's delay match, whose extra pole a 3/5 fit missed by 5.3%
-# at one crossed corner.
+# Three zeros and five poles missed the gc-on front end, delay match included, by 5.3% at one
+# crossed corner.
 ORDERS = {"front_end": [(3, 5, 0), (4, 6, 0)], "differentiator": [(1, 3, 1)], "preamp": [(1, 4, 0)]}
 
 # noise band; below it the noise moves the trip between pulses like an offset

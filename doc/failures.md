@@ -139,9 +139,9 @@ or extracted layout).
   A 1.25 times longer return resistor with a 0.2 uA unit took the model's walk to 132.1 ps
   there and left ss_hot at 81.1 ps; it was not run on the chain. The comparator's gain must
   stop following the load resistors' corner.
-- **Model bench stopped at ss_hot_bcs (model).** With the 0.4 pF delay match the gc-on front
-  end's fit of three zeros and five poles missed its 5% limit (5.3% below 2 GHz), and the bench
-  gave no figure. Each section is now fitted at every order listed for it and the best kept;
+- **Model bench stopped at ss_hot_bcs (model).** With the 0.75 pF differentiator and the 0.4 pF
+  delay match, the gc-on front end's fit of three zeros and five poles missed its 5% limit
+  (5.3% below 2 GHz), and the bench gave no figure. Each section is now fitted at every order listed for it and the best kept;
   the front end also tries four zeros and six poles, and the fits at the locked corners stay
   within 3.4%.
 
