@@ -144,6 +144,10 @@ or extracted layout).
   (5.3% below 2 GHz), and the bench gave no figure. Each section is now fitted at every order listed for it and the best kept;
   the front end also tries four zeros and six poles, and the fits at the locked corners stay
   within 3.4%.
+- **Offset before trim of -5.47 to 3.45 mV (schematic, 10 seeds a corner, kept).** The 7.2 um2
+  gain pair and its lower gain (preamp gain 27.6 against 36 at ss_hot) widen the spread from
+  -0.68 to 3.54 mV. Every seed stays at least 2.0 mV inside its corner's trim span, the search
+  codes run from 8 to 27, and the residual is at most 0.229 mV.
 
 ## Arming comparator and stop latch
 
