@@ -88,6 +88,46 @@ or extracted layout).
 - **A size written `w={x}u` was read in metres.** The replica drew 0.63 A in a scratch run. Sizes
   computed from parameters are written `{x*1e-6}`.
 
+- **Noise ranking counted each device twice.** In the noise2 plot of a `sqrnoise` run every
+  device has its total and its parts (`_idid`, `_igig`, `_flicker`) under separate names, and
+  adding all of them doubled the loads' share. At ff_hot_low the schematic's gc-off noise power
+  comes from the input pair (39%), the first-stage NMOS loads (24%), the feedback resistors
+  (19.5%) and the first-stage resistors (6%). About two thirds of it lies above 300 MHz, where
+  the output follows the amplifier's own gain rather than the loop.
+- **Input noise at ff_hot_low and gc-off margin at ff_cold, first attempts (schematic).** Each was
+  run at ff_hot_low, ff_cold and ss_hot against 162.2 nA, 56.8 deg and 311 MHz. A 74 fF Cf in
+  the TIA alone gave 155.5 nA and 61.4 deg, but moved the gc-on minus gc-off group delay by -42
+  to -49 ps, because only the gc-off setting slowed. 4.3 kOhm feedback in both cells gave
+  148.5 nA with a 74 fF Cf but cost 4% of the ss_hot bandwidth and another 18 to 20 ps of delay
+  difference. Half-width first-stage loads with that Cf took ss_hot to 258 MHz and the TIA's
+  transimpedance there from 4137 to 4065 Ohm (cascode out of saturation). A 2 kOhm nulling
+  resistor in both cells gave only 0.6% of noise for 2.4 deg. Half-width loads in the replica
+  alone raised the gc-on noise at tt from 510.8 to 519.8 nA, because the replica's loop gain fell.
+- **Cf 78 fF with the replica's scaled to 0.71 pF (extracted, not kept).** Every TIA row was met
+  (148.8 nA at ff_hot_low, 62.1 deg at ff_cold) and the delay difference moved by less than 6 ps,
+  but the replica alone fell from 204.0 to 192.4 MHz at ss_hot against its 200 MHz bound. A
+  12% smaller Miller branch restored the replica alone (schematic) and cost 45 to 50 ps of
+  delay difference, and a 30% larger branch in the TIA alone added only 12 to 16 ps of gc-on
+  delay. A 0.1 pF replica Miller capacitor lightened the disabled replica on the input, which
+  sped up the gc-off path and gave back noise and margin. What was kept is the next entry.
+- **Cf of 78 fF in the TIA and 0.69 pF in the replica, replica nulling resistor of 230 Ohm
+  (extracted, kept).** The smaller nulling resistor takes lead out of the replica's loop, whose
+  margin stays at 77 deg or more, and holds the replica alone at 202.3 MHz at ss_hot with the
+  larger Cf. The gc-off input noise is 128.2, 123.4, 110.5 and 135.8 nA at tt, ss_hot, ss_cold
+  and ff_cold, 148.9 nA at ff_hot_low and 144.5 nA at ss_hot_bcs, and the gc-off margin at
+  ff_cold is 62.0 deg. The price is bandwidth (261.8 MHz at ss_hot, was 287.5) and a gc-on minus
+  gc-off group delay of 17.4 ps at tt, was 24.7. The gc-on noise is 508.9 nA at tt (509.4
+  before), still over 500 nA.
+- **Operating point of `loop_tia` (extracted).** Its twelve front ends need ngspice's dynamic gmin
+  stepping at every locked corner and the crossed corners that were run, but none fell back to
+  the transient operating point. One front end with its real loads, started from a 200 ns
+  supply ramp and run for 3 us, settles to the operating point within 0.2 mV on the outputs,
+  first-stage outputs, tails, select, shaper and comparator nodes, in both settings at ss_cold
+  and ss_hot_bcs. The TIA and replica alone converge without help at tt with gc low and need
+  gmin stepping at ss_cold and with gc high, where the self-biased first stage also has a
+  near-zero-current solution. Open: no node set was added, because the gmin solution already
+  matches the settled one.
+
 ## Shaper and timing comparator
 
 - **Shaper gain of -82 dB in AC.** The calibration series switches had their gates swapped and
@@ -370,7 +410,7 @@ transistor corner against the other passive corner, and both skewed corners hot 
   against 3.77 at ss_hot. At code 15 the gc-off cases alone spread 145 ps. Before the delay
   match the walk also missed at fs_hot_low (126.8 ps) and ff_hot_low (123.8 ps), which are now
   93.1 and 96.9 ps. The cure is the slope of the walk budget, which no attempt has reached yet.
-- **Input noise of 156.1 nA at ff_hot_low and 150.3 nA at ss_hot_bcs (open).** Hot, with bcs
+- **Input noise of 156.1 nA at ff_hot_low and 150.3 nA at ss_hot_bcs (closed by a larger Cf, under TIA and replica).** Hot, with bcs
   feedback resistors and a lower transimpedance (3436 and 3342 Ohm). At ff_hot_low the
   first-stage NMOS loads give 47% of the output noise power, the feedback resistors 19% and
   the first-stage resistors 6%. Loads of half the width in both amplifiers took the schematic
