@@ -33,11 +33,11 @@ XR2N outn cmo2 vss rppd w=1u l=9.5u b=0 ; as XR2P
 * MILLER COMPENSATION
 XCCP outp zcp cap_cmim w=10u l=10u ; 0.15 pF Miller, as in the TIA
 XCCN outn zcn cap_cmim w=10u l=10u ; 0.15 pF, as XCCP
-XRZP zcp o1p vss rppd w=2u l=1.5u b=0 ; about 230 Ohm, less lead than the TIA's 2.56 kOhm, so the replica alone keeps 200 MHz with the larger Cf
-XRZN zcn o1n vss rppd w=2u l=1.5u b=0 ; as XRZP
+XRZP zcp o1p vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as in the TIA
+XRZN zcn o1n vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as XRZP
 
 * FEEDBACK
-* Rf/9 and 8.8 Cf. The series switch sits on the output side, so that the open network only hangs
+* Rf/9 and 9 Cf. The series switch sits on the output side, so that the open network only hangs
 * a few tens of femtofarads on the input nodes. Its on-resistance of about 50 Ohm is part of the
 * 444 Ohm, and it is wide so that its spread over the corners stays small against the rppd.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
@@ -48,8 +48,8 @@ XSFN outp gc swp vss sg13_lv_nmos w=80u l=0.13u ng=16 ; NMOS half, as XSFP
 XSFM outp gcb swp vdd sg13_lv_pmos w=160u l=0.13u ng=32 ; PMOS half, as XSFQ
 XRFP fbp swn vss rppd w=2u l=2.8u b=0 ; 400 Ohm with the switch's 50
 XRFN fbn swp vss rppd w=2u l=2.8u b=0 ; as XRFP
-XCFP fbp swn cap_cmim w=21.3u l=21.3u ; 0.69 pF, 8.8 times the TIA's Cf, as much as the replica alone's bandwidth allows
-XCFN fbn swp cap_cmim w=21.3u l=21.3u ; as XCFP
+XCFP fbp swn cap_cmim w=18.9u l=18.9u ; 0.54 pF, nine times the TIA's Cf
+XCFN fbn swp cap_cmim w=18.9u l=18.9u ; as XCFP
 
 * OFF-SWITCH COUPLING
 * The open switch still couples its output to the switch node through about 12 fF of

@@ -38,8 +38,8 @@ XRZN zcn o1n vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as XRZP
 * FEEDBACK
 XRFP fbp outn vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm
 XRFN fbn outp vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm, as XRFP
-XCFP fbp outn cap_cmim w=7.2u l=7.2u ; 78 fF, damps the gc-off loop at ff_cold and trims the noise above the band
-XCFN fbn outp cap_cmim w=7.2u l=7.2u ; 78 fF, as XCFP
+XCFP fbp outn cap_cmim w=6.3u l=6.3u ; 60 fF, one ninth of the replica's
+XCFN fbn outp cap_cmim w=6.3u l=6.3u ; 60 fF, as XCFP
 
 * BALANCING CAPACITOR
 XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF

@@ -41,7 +41,7 @@ set bottom [channel $row_top]
 
 # FIRST-STAGE, NULLING AND BRANCH RESISTORS
 set first_resistor {w 1 l 2.9} ;# XR1P, XR1N
-set nulling {w 2 l 1.5}        ;# XRZP, XRZN
+set nulling {w 1 l 9.5}        ;# XRZP, XRZN
 set branch_nulling {w 2 l 0.5} ;# XRXP, XRXN
 resrow $bottom [list \
     [list XRZP $nulling {zcp o1p}] \
@@ -185,7 +185,7 @@ set bottom [channel $row_top]
 # Each is stacked from the bottom and taken out at a row of its nets (0 is the first input pair row).
 set miller 10.0                ;# XCCP, XCCN
 set branch {30 23.7}          ;# XCXP, XCXN, two halves each
-set feedback_cap 21.3          ;# XCFP, XCFN
+set feedback_cap 18.9          ;# XCFP, XCFN
 set canceller {2 5}          ;# XCSP, XCSN
 set left [expr {$trunk([lindex $trunks end]) + 2.2}]
 foreach {name size row top_plate bottom_plate} [list \

@@ -153,7 +153,7 @@ foreach diode {XMB0 XMB1} nets {{ib ib vss} {vcas ib vss}} first {0 2} {
 set balance 15.2               ;# XCBAL
 set miller 10.0                ;# XCCP, XCCN
 set branch {30 23.7}          ;# XCXP, XCXN, two halves each
-set feedback_cap 7.2           ;# XCFP, XCFN
+set feedback_cap 6.3           ;# XCFP, XCFN
 set left [expr {$trunk([lindex $trunks end]) + 2.2}]
 foreach {name size row top_plate bottom_plate} [list \
         XCBAL $balance 0 inn vss \

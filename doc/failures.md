@@ -111,22 +111,26 @@ or extracted layout).
   delay. A 0.1 pF replica Miller capacitor lightened the disabled replica on the input, which
   sped up the gc-off path and gave back noise and margin. What was kept is the next entry.
 - **Cf of 78 fF in the TIA and 0.69 pF in the replica, replica nulling resistor of 230 Ohm
-  (extracted, kept).** The smaller nulling resistor takes lead out of the replica's loop, whose
-  margin stays at 77 deg or more, and holds the replica alone at 202.3 MHz at ss_hot with the
-  larger Cf. The gc-off input noise is 128.2, 123.4, 110.5 and 135.8 nA at tt, ss_hot, ss_cold
-  and ff_cold, 148.9 nA at ff_hot_low and 144.5 nA at ss_hot_bcs, and the gc-off margin at
-  ff_cold is 62.0 deg. The price is bandwidth (261.8 MHz at ss_hot, was 287.5) and a gc-on minus
-  gc-off group delay of 17.4 ps at tt, was 24.7. The gc-on noise is 508.9 nA at tt (509.4
-  before), still over 500 nA.
+  (extracted, not kept).** The smaller nulling resistor took lead out of the replica's loop,
+  whose margin stayed at 77 deg or more, and held the replica alone at 202.3 MHz at ss_hot with
+  the larger Cf. The gc-off input noise came to 128.2, 123.4, 110.5 and 135.8 nA at tt, ss_hot,
+  ss_cold and ff_cold and to 113.6 to 148.9 nA at the six crossed corners, the gc-off margin at
+  ff_cold to 62.0 deg, and the gc-on noise to 508.9 nA at tt (509.4 before). The gc-on minus
+  gc-off group delay moved by -7.3, +6.8, -9.4 and -9.9 ps at tt, ss_hot, ss_cold and ff_cold.
+  The chain then missed its walk at ss_hot: 124.6 ps against 100.2, with 2.99 mV/ns at the
+  gain-stage input, because the ss_hot bandwidth fell from 288.8 to 261.8 MHz (tt 90.7 ps,
+  ss_cold 109.2 ps, no stop errors). Reverted. A lower input noise at the fast corners needs a
+  bandwidth that tracks the corners less, or a larger slope margin in the timing path.
 - **Operating point of `loop_tia` (extracted).** Its twelve front ends need ngspice's dynamic gmin
-  stepping at every locked corner and the crossed corners that were run, but none fell back to
-  the transient operating point. One front end with its real loads, started from a 200 ns
-  supply ramp and run for 3 us, settles to the operating point within 0.2 mV on the outputs,
-  first-stage outputs, tails, select, shaper and comparator nodes, in both settings at ss_cold
-  and ss_hot_bcs. The TIA and replica alone converge without help at tt with gc low and need
-  gmin stepping at ss_cold and with gc high, where the self-biased first stage also has a
-  near-zero-current solution. Open: no node set was added, because the gmin solution already
-  matches the settled one.
+  stepping, but none fell back to the transient operating point: the present design at tt,
+  ss_hot, ss_cold and ff_cold, the attempt above at those and at the six crossed corners. On the
+  attempt's extraction, one front end with its real loads, started from a 200 ns supply ramp and
+  run for 3 us, settled to the operating point within 0.2 mV on the outputs, first-stage outputs,
+  tails, select, shaper and comparator nodes, in both settings at ss_cold and ss_hot_bcs. The
+  TIA and replica alone converge without help at tt with gc low and need gmin stepping at
+  ss_cold and with gc high (schematic), where the self-biased first stage also has a
+  near-zero-current solution. Open: no node set was added, because the gmin solution matches
+  the settled one.
 
 ## Shaper and timing comparator
 
@@ -410,7 +414,7 @@ transistor corner against the other passive corner, and both skewed corners hot 
   against 3.77 at ss_hot. At code 15 the gc-off cases alone spread 145 ps. Before the delay
   match the walk also missed at fs_hot_low (126.8 ps) and ff_hot_low (123.8 ps), which are now
   93.1 and 96.9 ps. The cure is the slope of the walk budget, which no attempt has reached yet.
-- **Input noise of 156.1 nA at ff_hot_low and 150.3 nA at ss_hot_bcs (closed by a larger Cf, under TIA and replica).** Hot, with bcs
+- **Input noise of 156.1 nA at ff_hot_low and 150.3 nA at ss_hot_bcs (open).** Hot, with bcs
   feedback resistors and a lower transimpedance (3436 and 3342 Ohm). At ff_hot_low the
   first-stage NMOS loads give 47% of the output noise power, the feedback resistors 19% and
   the first-stage resistors 6%. Loads of half the width in both amplifiers took the schematic
