@@ -123,10 +123,10 @@ or extracted layout).
   bandwidth that tracks the corners less, or a larger slope margin in the timing path.
 - **Operating point of `loop_tia` (extracted).** Its twelve front ends need ngspice's dynamic gmin
   stepping, but none fell back to the transient operating point: the present design at tt,
-  ss_hot, ss_cold and ff_cold, the attempt above at those and at the six crossed corners. On the
-  attempt's extraction, one front end with its real loads, started from a 200 ns supply ramp and
-  run for 3 us, settled to the operating point within 0.2 mV on the outputs, first-stage outputs,
-  tails, select, shaper and comparator nodes, in both settings at ss_cold and ss_hot_bcs. The
+  ss_hot, ss_cold and ff_cold, the attempt above at those and at the six crossed corners. One front end with its real loads,
+  started from a 200 ns supply ramp and run for 3 us, settles to the operating point within
+  0.2 mV on the outputs, first-stage outputs, tails, select, shaper and comparator nodes, in both
+  settings: the present design at ss_cold, the attempt at ss_cold and ss_hot_bcs. The
   TIA and replica alone converge without help at tt with gc low and need gmin stepping at
   ss_cold and with gc high (schematic), where the self-biased first stage also has a
   near-zero-current solution. Open: no node set was added, because the gmin solution matches
