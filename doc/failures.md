@@ -100,7 +100,7 @@ or extracted layout).
   to -49 ps, because only the gc-off setting slowed. 4.3 kOhm feedback in both cells gave
   148.5 nA with a 74 fF Cf but cost 4% of the ss_hot bandwidth and another 18 to 20 ps of delay
   difference. Half-width first-stage loads with that Cf took ss_hot to 258 MHz and the TIA's
-  transimpedance there from 4137 to 4065 Ohm (cascode out of saturation). A 2 kOhm nulling
+  transimpedance there from 4137 to 4065 Ohm. A 2 kOhm nulling
   resistor in both cells gave only 0.6% of noise for 2.4 deg. Half-width loads in the replica
   alone raised the gc-on noise at tt from 510.8 to 519.8 nA, because the replica's loop gain fell.
 - **Cf 78 fF with the replica's scaled to 0.71 pF (extracted, not kept).** Every TIA row was met
@@ -109,7 +109,7 @@ or extracted layout).
   12% smaller Miller branch restored the replica alone (schematic) and cost 45 to 50 ps of
   delay difference, and a 30% larger branch in the TIA alone added only 12 to 16 ps of gc-on
   delay. A 0.1 pF replica Miller capacitor lightened the disabled replica on the input, which
-  sped up the gc-off path and gave back noise and margin. What was kept is the next entry.
+  sped up the gc-off path and gave back noise and margin. The next entry was tried instead.
 - **Cf of 78 fF in the TIA and 0.69 pF in the replica, replica nulling resistor of 230 Ohm
   (extracted, not kept).** The smaller nulling resistor took lead out of the replica's loop,
   whose margin stayed at 77 deg or more, and held the replica alone at 202.3 MHz at ss_hot with
@@ -117,20 +117,19 @@ or extracted layout).
   ss_cold and ff_cold and to 113.6 to 148.9 nA at the six crossed corners, the gc-off margin at
   ff_cold to 62.0 deg, and the gc-on noise to 508.9 nA at tt (509.4 before). The gc-on minus
   gc-off group delay moved by -7.3, +6.8, -9.4 and -9.9 ps at tt, ss_hot, ss_cold and ff_cold.
-  The chain then missed its walk at ss_hot: 124.6 ps against 100.2, with 2.99 mV/ns at the
+  The chain then missed its walk at ss_hot: 124.6 ps against 100.2 ps before, with 2.99 mV/ns at the
   gain-stage input, because the ss_hot bandwidth fell from 288.8 to 261.8 MHz (tt 90.7 ps,
   ss_cold 109.2 ps, no stop errors). Reverted. A lower input noise at the fast corners needs a
   bandwidth that tracks the corners less, or a larger slope margin in the timing path.
 - **Operating point of `loop_tia` (extracted).** Its twelve front ends need ngspice's dynamic gmin
   stepping, but none fell back to the transient operating point: the present design at tt,
-  ss_hot, ss_cold and ff_cold, the attempt above at those and at the six crossed corners. One front end with its real loads,
-  started from a 200 ns supply ramp and run for 3 us, settles to the operating point within
-  0.2 mV on the outputs, first-stage outputs, tails, select, shaper and comparator nodes, in both
-  settings: the present design at ss_cold, the attempt at ss_cold and ss_hot_bcs. The
-  TIA and replica alone converge without help at tt with gc low and need gmin stepping at
-  ss_cold and with gc high (schematic), where the self-biased first stage also has a
-  near-zero-current solution. Open: no node set was added, because the gmin solution matches
-  the settled one.
+  ss_hot, ss_cold and ff_cold, the attempt above at those and at the six crossed corners. One
+  front end with its real loads, started from a 200 ns supply ramp and run for 3 us, settles to
+  the operating point within 0.2 mV on the outputs, first-stage outputs, tails, select, shaper
+  and comparator nodes, in both settings: the present design at ss_cold, the attempt at ss_cold
+  and ss_hot_bcs. The TIA and replica alone converge without help at tt with gc low and need
+  gmin stepping at ss_cold and with gc high (schematic). Open: no node set was added, because
+  the gmin solution matches the settled one.
 
 ## Shaper and timing comparator
 
