@@ -121,6 +121,11 @@ or extracted layout).
   gain-stage input, because the ss_hot bandwidth fell from 288.8 to 261.8 MHz (tt 90.7 ps,
   ss_cold 109.2 ps, no stop errors). Reverted. A lower input noise at the fast corners needs a
   bandwidth that tracks the corners less, or a larger slope margin in the timing path.
+- **The same Cf with the 0.75 pF differentiator (extracted, not kept).** The larger series
+  capacitor of the new shaper loads the TIA output harder, and with the 78 fF Cf and the 0.69 pF
+  replica Cf the bandwidth at ss_hot came to 248.3 MHz, under its 250 MHz limit (`tia_ac`, ss_hot
+  and ff_cold). The input noise at the crossed corners therefore stays open, with this the third
+  recorded attempt.
 - **Operating point of `loop_tia` (extracted).** Its twelve front ends need ngspice's dynamic gmin
   stepping, but none fell back to the transient operating point: the present design at tt,
   ss_hot, ss_cold and ff_cold, the attempt above at those and at the six crossed corners. One
