@@ -80,25 +80,35 @@ should take.
 - `output_select`: two matched pairs of 64 um transmission gates, the TIA side on with `gc` low
   and the replica side with `gc` high, about 95 Ohm each at tt. Both carry the CR current in
   their own setting, so one CR pair, one return pair and one trim entry serve both. With `gc`
-  high a 0.27 pF cap_cmim from each output to vss, through its own NMOS switch, delays the
-  replica's signal behind the gates by 25 to 58 ps over the corners. Without it the gc-on stop
-  edges came 52 to 93 ps before the gc-off edges of the same select signal, which the group
-  delays at 100 MHz did not show.
-- `shaper`: 0.45 pF cap_cmim and 1.46 kOhm rppd (about 0.66 ns) into a resistively loaded NMOS
-  gain stage. During `cal` series switches part the gain stage from the capacitors, so the I R
-  trim acts alike in calibration and operation.
+  high a 0.4 pF cap_cmim from each output to vss, through its own NMOS switch, delays the
+  replica's signal behind the gates. Without it the gc-on stop edges came ahead of the gc-off
+  edges of the same select signal at every corner, which the group delays at 100 MHz did not
+  show. This is a passive RC after the amplifiers, which the plan ruled out as a delay
+  equaliser because it cannot track their corners. It holds here because the lead it balances
+  is common to both amplifiers, and the chain measures what is left of it as walk.
+- `shaper`: 0.75 pF cap_cmim and 0.88 kOhm rppd (about 0.66 ns) straight into a resistively
+  loaded 24/0.3 um NMOS gain stage, with no switch in the signal path. About 90 fF remains on
+  each gain-stage input, so the input gets 0.88 to 0.90 of the differentiated signal. During
+  `cal` a transmission gate shorts the two select outputs ahead of the capacitors, so the I R
+  trim acts through the same resistors in calibration and operation.
 - `timing_comparator`: eight resistor-loaded stages, a weak cross-coupled stage with no
-  hysteresis, a mirror converter and a CMOS output. The 31-unit current DAC (0.15 uA a unit)
-  steers each bit into one of the shaper's return resistors, so the LSB (0.45 mV) spreads only
-  with rppd.
+  hysteresis, a mirror converter and a CMOS output. The 31-unit current DAC (0.25 uA a unit)
+  steers each bit into one of the shaper's return resistors, so the LSB (0.41 to 0.49 mV)
+  spreads only with rppd. An on steering switch has its gate at a bias one Vsg below the
+  supply instead of at ground, so it runs saturated and hides its bit node's capacitance from
+  the gain-stage input.
 - `arming_comparator`: a small PMOS preamp on each select output (22 fF of load), a first AC
   coupling (about 29 ns at tt), two resistor-loaded NMOS gain stages whose tails come half from
   `ib` and half from a constant-gm bias on the same rppd as their loads, a second AC coupling
   (about 32 ns) whose bias sets the threshold from an rppd ratio, two resistor-loaded PMOS
   decision stages, a diode-loaded converter and a current comparator.
 - `stop_latch`: arm latch cleared about 1 ns after `arm` falls unless `stop` is set, and a
-  flip-flop clocked by `crossing` delayed by about 1 ns, which gives the arming comparator time
-  at the smallest pulses. The delay is common to every amplitude.
+  flip-flop clocked by `crossing` delayed by 0.9 to 1.4 ns, which gives the arming comparator
+  time at the smallest pulses. The delay is common to every amplitude. The flip-flop takes
+  `arm` only while the undelayed `crossing` is low. After a true zero crossing the second lobe
+  holds `crossing` low past the delayed edge, while a noise fall of the idle `crossing` just
+  before the first lobe reaches the flip-flop when the lobe holds `crossing` high, so it can
+  never set `stop`.
 - `bias`: one 50 uA PMOS output for each block, and the shaper reference at two thirds of the
   supply.
 
