@@ -3,7 +3,8 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup chain test pytest signoff bench stimulus step-check crossed layout layout-png rtl flow plots cosim
+.PHONY: setup chain test pytest signoff bench stimulus step-check crossed layout layout-png rtl flow plots cosim \
+	noisy-chain-long
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -78,6 +79,10 @@ CROSSED_BENCHES := tia_ac tia_noise loop_tia loop_replica trim arming latch timi
 
 crossed: setup layout cosim
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0
+
+# the noisy chain with 200 windows of each stop case at the typical corner, outside CI
+noisy-chain-long: setup layout cosim
+	signoff sim signoff/odiris.toml noisy_chain_long --corner tt --out build/noisy_chain_long
 
 # START-UP LOGIC
 rtl:
