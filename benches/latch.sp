@@ -10,16 +10,19 @@ Vdd vdd 0 {vdd}
 * 4 crossing falls at 80 ns, arm comes late at 82 ns, crossing toggles at 87 ns
 * 5 stop again at 104 ns, cal clears at 110 ns
 * 6 arm and a crossing edge while rearm is held (120 to 130 ns), another crossing edge at 137 ns
+* 7 a noise fall of crossing at 150 ns, then the first lobe from 150.6 ns with arm at 150.7 ns and
+*   the zero crossing at 153 ns; only the zero crossing may set stop
 
 * INPUTS THROUGH 1 KOHM, 100 PS EDGES
 Varm arm_source 0 pwl(0 0 20n 0 20.1n {vdd} 24n {vdd} 24.1n 0
 + 82n 0 82.1n {vdd} 83.5n {vdd} 83.6n 0
 + 102n 0 102.1n {vdd} 105n {vdd} 105.1n 0
-+ 122n 0 122.1n {vdd} 126n {vdd} 126.1n 0)
++ 122n 0 122.1n {vdd} 126n {vdd} 126.1n 0 150.7n 0 150.8n {vdd} 154n {vdd} 154.1n 0)
 Vcrossing crossing_source 0 pwl(0 {vdd} 22n {vdd} 22.1n 0 30n 0 30.1n {vdd} 33n {vdd} 33.1n 0
 + 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd} 80n {vdd} 80.1n 0
 + 87n 0 87.1n {vdd} 88n {vdd} 88.1n 0 100n 0 100.1n {vdd} 104n {vdd} 104.1n 0
-+ 117n 0 117.1n {vdd} 124n {vdd} 124.1n 0 135n 0 135.1n {vdd} 137n {vdd} 137.1n 0)
++ 117n 0 117.1n {vdd} 124n {vdd} 124.1n 0 135n 0 135.1n {vdd} 137n {vdd} 137.1n 0
++ 145n 0 145.1n {vdd} 150n {vdd} 150.1n 0 150.6n 0 150.7n {vdd} 153n {vdd} 153.1n 0)
 Vrearm rearm_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0
 + 120n 0 120.1n {vdd} 130n {vdd} 130.1n 0)
 Vcal cal_source 0 pwl(0 0 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0)
@@ -33,7 +36,7 @@ Cstop stop 0 1p
 
 .control
 save v(stop) v(crossing) i(vdd)
-tran 2p 140n 0 20p
+tran 2p 160n 0 20p
 linearize
 let errors = 0
 
@@ -83,6 +86,16 @@ let wrong = (v(stop)[70000] gt 0.6) ne 0
 if wrong > 0
   let errors = errors + 1
   echo "note: stop wrong at 140 ns (edges under rearm)"
+end
+let wrong = (v(stop)[76250] gt 0.6) ne 0
+if wrong > 0
+  let errors = errors + 1
+  echo "note: stop wrong at 152.5 ns (noise fall ahead of the lobe)"
+end
+let wrong = (v(stop)[79000] gt 0.6) ne 1
+if wrong > 0
+  let errors = errors + 1
+  echo "note: stop wrong at 158 ns (zero crossing after the noise fall)"
 end
 
 * STOP EDGE OF STEP 1

@@ -49,16 +49,25 @@ XAB2 armedb armed ab_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; two in series, lat
 XAB3 armedb armc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; NMOS of the latch NOR
 XAB4 armedb armed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; NMOS of the latch NOR
 
+* CROSSING NOW
+XQIP crossingb crossing vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; light load on crossing
+XQIN crossingb crossing vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; light load on crossing
+
 * DATA
-* d = arm or armed or q, so a set stop stays set on later edges of crossing. arm enters
-* directly because the latch path takes about 400 ps, and an arm that rises shortly before
-* crossing falls must still give the stop.
-XD0 d_top armc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series
-XD1 d_mid armed d_top vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series, as XD0
-XD2 db q d_mid vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; three in series, as XD0
-XD3 db armed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; NMOS of the data NOR
-XD4 db q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; NMOS of the data NOR
-XD5 db armc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fast path from arm
+* d = q or ((arm or armed) and not crossing). The flip-flop samples d on crossing delayed by about
+* 1.35 ns, so a noise edge of an idle crossing up to 1.35 ns before arm would otherwise be taken
+* as the stop. At the delayed edge of such a noise fall the first lobe holds crossing high, which
+* the undelayed term blocks. After the true zero crossing the second lobe holds crossing low for
+* 2.3 ns or more, longer than the delay. arm enters directly because the latch path takes about
+* 400 ps, and q keeps a set stop on later edges.
+XD0 d_top armc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; two in series
+XD1 d_mid armed d_top vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; two in series, as XD0
+XDQP d_mid crossingb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; parallel to XD0 and XD1
+XD2 db q d_mid vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; in series with both branches
+XD3 db armed d_low vss sg13_lv_nmos w=1u l=0.13u ng=1 ; above XDQN, twice the single NMOS
+XD5 db armc d_low vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fast path from arm, above XDQN
+XDQN d_low crossingb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; opens while crossing is low
+XD4 db q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; NMOS of q
 XDIP d db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; inverter to d
 XDIN d db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter to d
 
