@@ -49,6 +49,7 @@ NOISE_AFTER_NS = 6.5      # until this long after it, past the latest sampling e
 TAPER_NS = 0.5            # raised-cosine ends
 NOISE_FROM_HZ, NOISE_TO_HZ = 1e5, 2e10
 CAPTURED = 0.9            # least share of the .noise output power below TOP_HZ
+SOURCE_TOLERANCE = 0.05   # rms of a source in the run against its records
 FLAT_HZ = 10e6            # gains read here, as in the calibration
 
 # JUDGEMENT
@@ -507,6 +508,7 @@ class Latch:
     delays: dict = field(default_factory=dict)
     references: dict = field(default_factory=dict)
     paired: list = field(default_factory=list)
+    failed: list = field(default_factory=list)
 
     def add(self, waves, vdd, slots, starts, stop, deck):
         copy = dict(waves, stop=waves[stop])
@@ -560,7 +562,10 @@ def main(argv=None):
             results = list(pool.map(deck, range(args.decks)))
         for index, (slots, waves, starts, records) in enumerate(results):
             paired = current.add(waves, vdd, slots, starts, "stop", index)
-            landed.add(waves, vdd, slots, starts, "stop_landed", index)
+            try:
+                landed.add(waves, vdd, slots, starts, "stop_landed", index)
+            except NoisyChainError as problem:
+                landed.failed.append(f"deck {index}: {problem}")
             for name, value in latch_delays(paired, waves["time"], waves["crossing"], waves["stop"], vdd).items():
                 latch.setdefault(name, []).append(value)
             for name, value in lobe_margins(paired, waves, vdd).items():
@@ -572,12 +577,18 @@ def main(argv=None):
                     slopes.setdefault(slot.case.name, window.slope)
             sources["pd"].append(windowed_rms(waves["time"], waves["pd_noise"], slots, starts))
             sources["ref"].append(windowed_rms(waves["time"], waves["ref_noise"], slots, starts))
+            edge = int(round(TAPER_NS * 1e3 / STEP_PS))
             for key in planned:
-                planned[key] += records[key]
+                planned[key] += [record[edge:-edge] for record in records[key]]
             for slot in slots:
                 key = (slot.case.name, slot.noisy)
                 counts[key] = counts.get(key, 0) + 1
         jitters = {figure: jitter_ps(current.delays, name) for figure, name in JITTER_CASES.items()}
+        rms = {key: float(np.sqrt(np.mean(np.concatenate(value) ** 2))) for key, value in planned.items()}
+        for key, unit in (("pd", "A"), ("ref", "V")):
+            if abs(np.mean(sources[key]) / rms[key] - 1) > SOURCE_TOLERANCE:
+                raise NoisyChainError(f"the {key} source ran at {np.mean(sources[key]):.3e} {unit} rms, its records "
+                                      f"hold {rms[key]:.3e} {unit}")
     except (spice.SimulationError, spice.OutputError, WaveformError, NoisyChainError,
             calibration.CalibrationError) as problem:
         print(f"error: {problem}")
@@ -592,7 +603,6 @@ def main(argv=None):
     print(f"note: timing path's own noise {spectra.timing_rms * 1e3:.4f} mV rms at the gain-stage input, "
           f"{band_rms(spectra.timing_frequency, spectra.timing) * 1e3:.3f} mV between refp and refn in the "
           f"records' band")
-    rms = {key: float(np.sqrt(np.mean(np.concatenate(value) ** 2))) for key, value in planned.items()}
     print(f"note: sources in the run {np.mean(sources['pd']) * 1e9:.1f} nA and {np.mean(sources['ref']) * 1e3:.3f} mV "
           f"rms, records {rms['pd'] * 1e9:.1f} nA and {rms['ref'] * 1e3:.3f} mV, points {STEP_PS:g} ps apart")
 
@@ -624,9 +634,13 @@ def main(argv=None):
     print(f"latch_delay_min_ps = {min(delays):.0f}")
     print(f"latch_delay_max_ps = {max(delays):.0f}")
     print(f"lobe_margin_ps = {min(margins.values()):.0f}")
-    print(f"landed_early_stops = {landed.tally.early}")
-    print(f"landed_missed_stops = {landed.tally.missed}")
-    print(f"landed_extra_stops = {landed.tally.extra}")
+    # the landed latch is only reported, and a deck that it could not judge is named
+    for problem in landed.failed:
+        print(f"note: landed latch not judged in {problem}")
+    if not landed.failed:
+        print(f"landed_early_stops = {landed.tally.early}")
+        print(f"landed_missed_stops = {landed.tally.missed}")
+        print(f"landed_extra_stops = {landed.tally.extra}")
     print("note: the noise is an estimate from .noise densities, injected as seeded sources, because ngspice's "
           "devices are silent in a transient")
     return 0
