@@ -7,8 +7,8 @@ seeded sources stand for the noise that ngspice's devices do not make in a
 transient: the front end's input-referred noise as a current at pd, and the
 timing path's own noise between the shaper's refp and refn. Both follow the
 .noise spectra of the same corner, and both are on only around each pulse.
-The windows are shared among decks that run side by side, each with its own
-search. The stop latch as it was before the qualification by the undelayed
+The windows are shared among decks, each with its own search, of which a
+few are simulated at a time. The stop latch as it was before the qualification by the undelayed
 crossing runs beside the current one, and its errors are printed too.
 """
 
@@ -38,7 +38,8 @@ SEED = 2024
 WINDOWS = 40              # noisy windows of each stop case
 OTHER_WINDOWS = 8         # noisy windows of each case that must not stop
 QUIET = 1                 # noiseless windows of each stop case and deck, ahead of the noisy ones
-DECKS = 2                 # decks run side by side, each with its own start-up search
+DECKS = 4                 # decks, each with its own start-up search
+WORKERS = 2               # decks simulated at a time
 CODE = 16                 # trim code of the .noise runs
 
 # NOISE RECORDS
@@ -533,7 +534,8 @@ def main(argv=None):
     parser.add_argument("--windows", type=int, default=WINDOWS, help="noisy windows of each stop case")
     parser.add_argument("--others", type=int, default=OTHER_WINDOWS,
                         help="noisy windows of each case that must not stop")
-    parser.add_argument("--decks", type=int, default=DECKS, help="decks run side by side")
+    parser.add_argument("--decks", type=int, default=DECKS, help="decks, each with its own start-up search")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="decks simulated at a time")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -558,7 +560,7 @@ def main(argv=None):
             slots = schedule(per_deck, others)
             return (slots,) + runs.transient(slots, spectra, SEED + index, folder / f"deck{index}")
 
-        with ThreadPoolExecutor(args.decks) as pool:
+        with ThreadPoolExecutor(min(args.workers, args.decks)) as pool:
             results = list(pool.map(deck, range(args.decks)))
         for index, (slots, waves, starts, records) in enumerate(results):
             paired = current.add(waves, vdd, slots, starts, "stop", index)
