@@ -190,6 +190,25 @@ or extracted layout).
 - **An arming threshold sample took 2 min 56 s of CPU with the extracted front end.** Every
   bisection transient also simulated the front end. The bench now runs the front end once a
   sample and searches on the comparator alone, 25 to 34 s a sample.
+- **A noise edge of `crossing` ahead of the first lobe could set `stop` early (schematic latch,
+  extracted front end).** The flip-flop took `arm or armed or q` on `crossing` delayed by 0.9 ns
+  (tt) to 1.4 ns (ss_hot), so a fall of an idle, chattering `crossing` shortly before `arm` rose
+  was taken as the stop. The noiseless chain cannot show it. The noisy chain, with seeded noise
+  sized from .noise, runs the landed latch beside the current one on the same inputs. Its first
+  run at ss_hot (two decks of 20 noisy windows of each stop case) and one deck of 10 at tt had
+  not finished when this note was written, so neither latch has a noisy figure yet. Fix: `arm` and `armed` now reach the data only while the undelayed `crossing`
+  is low, which holds for the second lobe after a true zero crossing and never while the first
+  lobe holds `crossing` high. `q` still enters alone. In the chain the second lobe keeps
+  `crossing` low at least 1.6 ns past the sampling edge at 2 uA at every locked corner (1.4 ns
+  for the 1.1 uA case), read from `sample` and the latch testbench's delay.
+  The latch testbench has a step with a noise fall 0.7 ns ahead of `arm`, which the landed latch
+  fails.
+- **The noisy chain takes far more than the 15 CPU minutes planned for a corner.** Every pulse
+  window of the whole circuit costs about 500 time points, 30 to 40 s of CPU at tt and ss_hot,
+  even without noise, and the search about 75 s. 40 windows of each stop case and 8 of each
+  case that must not stop took more than 100 CPU minutes a deck of half of them at ss_hot. The
+  windows are therefore shared among decks, each with its own search, two simulated at a time.
+  Open.
 
 ## Layout
 
