@@ -490,14 +490,15 @@ def lobe_margins(paired, waves, vdd):
 
 
 def windowed_rms(time, value, slots, starts_ns):
-    """rms of a source over the middle of its noisy windows, where the taper is flat."""
+    """rms of a source at its PWL points over the middle of its noisy windows, where the taper is flat."""
+    count = int(round((NOISE_BEFORE_NS + NOISE_AFTER_NS) * 1e3 / STEP_PS)) + 1
+    edge = int(round(TAPER_NS * 1e3 / STEP_PS))
     pieces = []
     for slot, start in zip(slots, starts_ns):
         if not slot.noisy:
             continue
-        begin = (start + chain_cases.PULSE_AT_NS - NOISE_BEFORE_NS + TAPER_NS) * 1e-9
-        end = (start + chain_cases.PULSE_AT_NS + NOISE_AFTER_NS - TAPER_NS) * 1e-9
-        grid = np.arange(begin, end, STEP_PS * 1e-12)
+        begin = (start + chain_cases.PULSE_AT_NS - NOISE_BEFORE_NS) * 1e-9
+        grid = begin + np.arange(edge, count - edge) * STEP_PS * 1e-12
         pieces.append(np.interp(grid, time, value))
     return float(np.sqrt(np.mean(np.concatenate(pieces) ** 2)))
 

@@ -194,9 +194,11 @@ or extracted layout).
   extracted front end).** The flip-flop took `arm or armed or q` on `crossing` delayed by 0.9 ns
   (tt) to 1.4 ns (ss_hot), so a fall of an idle, chattering `crossing` shortly before `arm` rose
   was taken as the stop. The noiseless chain cannot show it. The noisy chain, with seeded noise
-  sized from .noise, runs the landed latch beside the current one on the same inputs. Its first
-  run at ss_hot (two decks of 20 noisy windows of each stop case) and one deck of 10 at tt had
-  not finished when this note was written, so neither latch has a noisy figure yet. Fix: `arm` and `armed` now reach the data only while the undelayed `crossing`
+  sized from .noise, runs the landed latch beside the current one on the same inputs. At tt one
+  deck of 10 noisy windows of each stop case and 2 of each other case gave no early, missed or
+  extra stop with either latch, and the jitter was 57.7 ps at 2 uA and 67.8 ps at 20 uA with
+  gain control on (72.6 and 50.4 ps from .noise over the slope). The run at ss_hot, where the
+  fault was found, had not finished when this note was written. Fix: `arm` and `armed` now reach the data only while the undelayed `crossing`
   is low, which holds for the second lobe after a true zero crossing and never while the first
   lobe holds `crossing` high. `q` still enters alone. In the chain the second lobe keeps
   `crossing` low at least 1.6 ns past the sampling edge at 2 uA at every locked corner (1.4 ns
