@@ -197,8 +197,10 @@ or extracted layout).
   sized from .noise, runs the landed latch beside the current one on the same inputs. At tt one
   deck of 10 noisy windows of each stop case and 2 of each other case gave no early, missed or
   extra stop with either latch, and the jitter was 57.7 ps at 2 uA and 67.8 ps at 20 uA with
-  gain control on (72.6 and 50.4 ps from .noise over the slope). The run at ss_hot, where the
-  fault was found, had not finished when this note was written. Fix: `arm` and `armed` now reach the data only while the undelayed `crossing`
+  gain control on (72.6 and 50.4 ps from .noise over the slope). At ss_hot 40 noisy windows of
+  each stop case and 8 of each other case also gave none with either latch (jitter 112.0 and
+  89.4 ps against 101.8 and 79.4 ps estimated), so the landed fault did not show in this many
+  windows. It stays a fault, because the latch testbench's noise fall sets the landed latch. Fix: `arm` and `armed` now reach the data only while the undelayed `crossing`
   is low, which holds for the second lobe after a true zero crossing and never while the first
   lobe holds `crossing` high. `q` still enters alone. In the chain the second lobe keeps
   `crossing` low at least 1.6 ns past the sampling edge at 2 uA at every locked corner (1.4 ns
@@ -208,7 +210,7 @@ or extracted layout).
 - **The noisy chain takes far more than the 15 CPU minutes planned for a corner.** Every pulse
   window of the whole circuit costs about 500 time points, 30 to 40 s of CPU at tt and ss_hot,
   even without noise, and the search about 75 s. 40 windows of each stop case and 8 of each
-  case that must not stop took more than 100 CPU minutes a deck of half of them at ss_hot. The
+  case that must not stop took about 100 CPU minutes for each of two decks at ss_hot. The
   windows are therefore shared among decks, each with its own search, two simulated at a time.
   Open.
 
