@@ -210,7 +210,7 @@ or extracted layout).
 - **The noisy chain takes far more than the 15 CPU minutes planned for a corner.** Every pulse
   window of the whole circuit costs about 500 time points, 30 to 40 s of CPU at tt and ss_hot,
   even without noise, and the search about 75 s. 40 windows of each stop case and 8 of each
-  case that must not stop took about 100 CPU minutes for each of two decks at ss_hot. The
+  case that must not stop took 231 CPU minutes at ss_hot, in two decks. The
   windows are therefore shared among decks, each with its own search, two simulated at a time.
   Open.
 
