@@ -200,9 +200,10 @@ or extracted layout).
   gain control on (72.6 and 50.4 ps from .noise over the slope). At ss_hot 40 noisy windows of
   each stop case and 8 of each other case also gave none with either latch (jitter 112.0 and
   89.4 ps against 101.8 and 79.4 ps estimated), so the landed fault did not show in this many
-  windows. It stays a fault, because the latch testbench's noise fall sets the landed latch. Fix: `arm` and `armed` now reach the data only while the undelayed `crossing`
-  is low, which holds for the second lobe after a true zero crossing and never while the first
-  lobe holds `crossing` high. `q` still enters alone. In the chain the second lobe keeps
+  windows. It stays a fault, because the latch testbench's noise fall sets the landed latch.
+  Fix: `arm` and `armed` now reach the data only while the undelayed `crossing` is low, which
+  holds for the second lobe after a true zero crossing and never while the first lobe holds
+  `crossing` high. `q` still enters alone. In the chain the second lobe keeps
   `crossing` low at least 1.6 ns past the sampling edge at 2 uA at every locked corner (1.4 ns
   for the 1.1 uA case), read from `sample` and the latch testbench's delay.
   The latch testbench has a step with a noise fall 0.7 ns ahead of `arm`, which the landed latch
@@ -210,9 +211,8 @@ or extracted layout).
 - **The noisy chain takes far more than the 15 CPU minutes planned for a corner.** Every pulse
   window of the whole circuit costs about 500 time points, 30 to 40 s of CPU at tt and ss_hot,
   even without noise, and the search about 75 s. 40 windows of each stop case and 8 of each
-  case that must not stop took 231 CPU minutes at ss_hot, in two decks. The
-  windows are therefore shared among decks, each with its own search, two simulated at a time.
-  Open.
+  case that must not stop took 231 CPU minutes at ss_hot, in two decks. The windows are
+  therefore shared among decks, each with its own search, two simulated at a time. Open.
 
 ## Layout
 
