@@ -282,6 +282,29 @@ or extracted layout).
 - **An arming threshold sample took 2 min 56 s of CPU with the extracted front end.** Every
   bisection transient also simulated the front end. The bench now runs the front end once a
   sample and searches on the comparator alone, 25 to 34 s a sample.
+- **A noise edge of `crossing` ahead of the first lobe could set `stop` early (schematic latch,
+  extracted front end).** The flip-flop took `arm or armed or q` on `crossing` delayed by 0.9 ns
+  (tt) to 1.4 ns (ss_hot), so a fall of an idle, chattering `crossing` shortly before `arm` rose
+  was taken as the stop. The noiseless chain cannot show it. The noisy chain, with seeded noise
+  sized from .noise, runs the landed latch beside the current one on the same inputs. At tt one
+  deck of 10 noisy windows of each stop case and 2 of each other case gave no early, missed or
+  extra stop with either latch, and the jitter was 57.7 ps at 2 uA and 67.8 ps at 20 uA with
+  gain control on (72.6 and 50.4 ps from .noise over the slope). At ss_hot 40 noisy windows of
+  each stop case and 8 of each other case also gave none with either latch (jitter 112.0 and
+  89.4 ps against 101.8 and 79.4 ps estimated), so the landed fault did not show in this many
+  windows. It stays a fault, because the latch testbench's noise fall sets the landed latch.
+  Fix: `arm` and `armed` now reach the data only while the undelayed `crossing` is low, which
+  holds for the second lobe after a true zero crossing and never while the first lobe holds
+  `crossing` high. `q` still enters alone. In the chain the second lobe keeps
+  `crossing` low at least 1.6 ns past the sampling edge at 2 uA at every locked corner (1.4 ns
+  for the 1.1 uA case), read from `sample` and the latch testbench's delay.
+  The latch testbench has a step with a noise fall 0.7 ns ahead of `arm`, which the landed latch
+  fails.
+- **The noisy chain takes far more than the 15 CPU minutes planned for a corner.** Every pulse
+  window of the whole circuit costs about 500 time points, 30 to 40 s of CPU at tt and ss_hot,
+  even without noise, and the search about 75 s. 40 windows of each stop case and 8 of each
+  case that must not stop took 231 CPU minutes at ss_hot, in two decks. The windows are
+  therefore shared among decks, each with its own search, two simulated at a time. Open.
 
 ## Layout
 
