@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
 .PHONY: setup chain test pytest signoff bench stimulus step-check crossed layout layout-png rtl flow plots cosim \
-	noisy-chain-long
+	noisy-chain noisy-chain-long
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -80,9 +80,12 @@ CROSSED_BENCHES := tia_ac tia_noise loop_tia loop_replica trim arming latch timi
 crossed: setup layout cosim
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0
 
-# the noisy chain with 200 windows of each stop case at the typical corner, outside CI
+# the noisy chain with 40 windows of each stop case at tt and ss_hot, and with 200 at tt, outside CI
+noisy-chain: setup layout cosim
+	signoff sim benches/noisy.toml noisy_chain_full --corner tt,ss_hot --samples 0 --out build/noisy_chain_full
+
 noisy-chain-long: setup layout cosim
-	signoff sim signoff/odiris.toml noisy_chain_long --corner tt --out build/noisy_chain_long
+	signoff sim benches/noisy.toml noisy_chain_long --corner tt --samples 0 --out build/noisy_chain_long
 
 # START-UP LOGIC
 rtl:
