@@ -390,3 +390,155 @@ clean-clone CI run of 63e5e80 gave the same figures.
 - D5: the model, refitted on the same netlist, agrees with the transistors within 2.3 ps at tt.
 - D7: share 0.895 to 0.905 at 10 MHz and 0.912 to 0.920 at 300 MHz, replica margins 78.1 to
   88.3 deg (common mode 77.9 to 78.1 deg), gc-on TIA loop 71.9 to 81.8 deg.
+
+Review of the landed design
+---------------------------
+
+Once every row of the specification stood, one reviewer who had no part in the design read
+every cell, the harness, the loop, noise and chain benches, the model and the documents, and
+ran the ``model`` bench, ``.noise`` breakdowns in both settings and two whole-circuit
+transients at ss_hot. Two faults could be shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - About 0.27 pF on each gain-stage input (the 40/0.3 um pair, the 24 um calibration
+       switches, the DAC switch drains and wire) against the 0.45 pF series capacitor: the
+       model's fit at ss_hot gives the differentiator a high-frequency gain of 0.629 and a
+       pole at 1.27 ns. The 2 uA crossing already sits at the select output's steepest fall
+       (5.99 mV/ns), so the gain-stage input sees 3.75 mV/ns whatever the CR, and half an
+       LSB over it is about 68 ps of the 154.9 ps walk at ss_hot_bcs. The shorter CR of the
+       bcs passives, the cause given before, does not limit it.
+     - High
+     - The series calibration switches are gone: during ``cal`` a transmission gate shorts the
+       two select outputs ahead of the capacitors. Cs is 0.75 pF with 0.88 kOhm returns, the
+       gain pair 24/0.3 um, and the on DAC steering switches run saturated, so about 90 fF
+       remains on each input. The trim unit is 0.25 uA, which keeps the LSB.
+     - ``model`` prints ``differentiator_gain`` at every corner (project row, at least
+       0.85); ``chain`` slope and walk at every locked corner; ``make crossed`` walk at
+       every crossed corner.
+   * - E2
+     - The flip-flop sampled ``arm`` on ``crossing`` delayed by about 1.35 ns, so a falling
+       edge of an idle ``crossing`` up to 1.35 ns before ``arm`` was taken. At 200 uA with
+       gc on at ss_hot that is a window of about 0.3 ns before the first lobe, and with 0.23
+       to 0.34 mV rms of noise at the comparator input the idle ``crossing`` chatters, so
+       ``stop`` could come 2.6 ns early. The noiseless chain cannot show it.
+     - High
+     - The flip-flop takes ``arm`` only while the undelayed ``crossing`` is low. At the
+       delayed edge of a noise fall ahead of the first lobe, the lobe holds ``crossing``
+       high. After a true zero crossing the second lobe holds it low past the delayed edge
+       (1.8 ns at tt, 2.0 ns at ss_hot at 2 uA). The latch testbench has a noise fall 0.7 ns
+       ahead of ``arm``, which the landed latch turns into a stop.
+     - ``noisy_chain`` at tt and ss_hot: the whole circuit and the start-up logic with
+       seeded noise sized from ``.noise`` at ``pd`` and at the gain-stage input, at least
+       40 windows of every case (rows ``early_stops``, ``missed_stops``, ``extra_stops``).
+
+Lesser findings of the same review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - At ss_hot 48% of the noise power at the comparator's third stage comes from the
+       shaper and 43% from the comparator's preamp, so the gc-on jitter at 20 uA (76 ps at
+       ss_hot, model) is the timing path's. The same noise sets the jitter of the 2 uA
+       gc-off return.
+     - The new differentiator hands the gain-stage input 0.88 to 0.90 of its signal, and
+       no calibration switch adds noise in the signal path. The gc-on jitter still misses its
+       stretch limit.
+     - ``model`` jitter rows; ``noisy_chain`` prints ``jitter_2ua_ps`` and
+       ``jitter_20ua_gc_ps`` beside the model's estimate.
+   * - The front-end benches loaded the shaper without the DAC switch drains and the wire
+       on ``trimp`` and ``trimn``.
+     - The benches now load the shaper's outputs and gain-stage inputs with the real timing
+       comparator and the estimated wire loads, as the chain does.
+     - ``tia_ac``, ``tia_noise``, ``loop_tia``, ``loop_replica`` at every corner.
+   * - The latch's delay from the zero crossing to ``stop`` moves with temperature and
+       supply, a range offset for the TDC that the datasheet did not give.
+     - The datasheet gives it at every corner.
+     - ``chain`` (delay of each stop from its pulse), ``timing`` and ``latch``.
+   * - The switched 0.27 pF delay match on the select is a passive RC after the
+       amplifiers, which the amendment's A4 ruled out.
+     - None. It balances a lead of the gc-on response that both amplifiers share, and the
+       chain holds the walk with it at every locked and crossed corner. Its 25 to 58 ps
+       spread is part of the walk that the chain measures.
+     - ``chain`` walk at every corner; ``make crossed``.
+
+Review of the timing-path amendment
+-----------------------------------
+
+The fixes of E1 and E2 changed the shaper (no series calibration switches, a short across the
+select outputs during ``cal``, 0.75 pF and 0.88 kOhm, a 24/0.3 um gain pair), the trim DAC
+(0.25 uA units, steering switches held saturated) and the stop latch (the data qualified by
+the undelayed ``crossing``), and added ``noisy_chain``. The amendment was read by one reviewer
+who had no part in it, with only the specification and the plan with the amendment, by hand
+calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The qualification holds only while the latch's clock delay D stays shorter than the
+       time from the last noise fall at the start of the first lobe to the zero crossing
+       (estimated 1.56 to 1.78 ns at the 8 mV cases) and shorter than the second lobe. A
+       slow corner could stretch D past it and let a noise fall through.
+     - High
+     - None in the circuit. D is 0.9 ns at tt and 1.4 ns at ss_hot (``latch`` 1344 and 2016 ps from ``crossing`` to ``stop``), and the noisy chain prints how long ``crossing`` stays low past the sampling edge (``lobe_margin_ps``).
+     - ``noisy_chain`` at tt and ss_hot (rows ``early_stops`` and ``missed_stops``); ``make noisy-chain`` with 40 windows of every case.
+   * - F2
+     - The short across the select outputs leaves part of the amplifier offset at the
+       select while ``cal`` is high, and when ``cal`` falls the select steps by the rest.
+       With gain control on and a large replica offset the step can pass the arming
+       threshold, and an idle noise fall can then set ``stop``.
+     - Medium
+     - The system holds ``rearm`` high while ``cal`` is high and for 200 ns after it falls, as it does for a ``gc`` change, and the datasheet states it. The search runs with ``gc`` low.
+     - ``chain`` and ``mismatch_chain``, whose first window opens 240 ns after ``cal`` falls, with an empty window in each setting.
+   * - F3
+     - ``differentiator_gain`` starts at the select output, so it cannot see the select's
+       on-resistance dividing against the lower 0.88 kOhm return (estimated 0.854 against
+       0.907), which costs slope.
+     - Medium
+     - None. The row keeps to the differentiator. The end-to-end slope is the chain's.
+     - ``chain`` prints ``slope_mv_per_ns`` at every corner (stretch row ``slope``).
+   * - F4
+     - The 7.2 um2 gain pair raises the offset before trim (estimated 1.5 to 2 mV sigma), so
+       more dice could fall outside the trim span.
+     - Medium
+     - None. Over 10 seeds a corner every offset before trim stays at least 2.0 mV inside its corner's span.
+     - ``calibration`` on 10 seeds at every corner (rows ``offset`` and ``search_residual``), ``trim`` span at every corner.
+   * - F5
+     - A white current at ``pd`` sized from the integrated input noise lacks the rising
+       en omega C part, so the gain-stage input would see less front-end noise than
+       ``.noise`` gives. The reviewer also read the noise source at the shaper's returns as
+       an ideal source between blocks.
+     - Medium
+     - The current at ``pd`` follows the front end's own ``.noise`` spectrum in each setting, and the bench checks each source's rms in the run against its record. The source at the shaper's returns stands for the timing path's device noise, which ngspice does not make in a transient, at the point where ``.noise`` refers it. It is a bench stimulus and not part of the IP.
+     - ``noisy_chain`` prints the sources' sizes and their rms in the run.
+   * - F6
+     - At about 20 s of CPU a whole-circuit window, 40 windows of every case cost far more
+       than the CI budget.
+     - Medium
+     - CI runs two noisy windows of each stop case and one of each other case at tt and ss_hot. ``make noisy-chain`` runs 40 of each, ``make noisy-chain-long`` 200 at tt.
+     - The CI run's time; the recorded results of the make targets.
+   * - F7
+     - The larger CR and delay match load the replica harder at 300 MHz, which can move its
+       share and its gain match.
+     - Low
+     - None needed if the share holds.
+     - ``tia_ac`` share at 10 and 300 MHz and ``loop_replica`` at every corner.

@@ -66,7 +66,9 @@ The start-up logic (`rtl/offset_search.sv`, module `offset_search`):
 | search clock | 50 MHz |
 | `stop` load | 1 pF |
 
-The system must hold `rearm` high while `gc` changes and for 300 ns after. It releases
+The system must hold `rearm` high while `gc` changes and for 300 ns after, and while `cal` is
+high and for 200 ns after it falls. During `cal` the select outputs are shorted, and the step
+when the short opens must not arm the latch. The search runs with `gc` low. The system releases
 `rst_n` once the supply is in range. The search then waits 128 clocks (2.56 us), which covers
 the front end's start-up (at most 277 ns at every corner), and decides the five trim bits from
 the MSB down. Each trial code is held for 8 clocks, and a majority of 31 samples of `crossing`
@@ -182,7 +184,7 @@ ss_cold.
 
 ## Trim and calibration
 
-The trim is offset-binary with 31 units of 0.15 uA steered into the differentiator's return
+The trim is offset-binary with 31 units of 0.25 uA steered into the differentiator's return
 resistors, so the LSB at the gain-stage input is I R. It is 0.449, 0.488, 0.475 and 0.412 mV at
 tt, ss_hot, ss_cold and ff_cold, with a DNL below 0.001 LSB and no measurable hysteresis
 (`trim`, schematic). The smaller one-sided span is 6.39 mV or more.
