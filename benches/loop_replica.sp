@@ -13,6 +13,11 @@ Replica loops: own differential loop and common-mode loops with gain control off
 * FRONT END AND ITS LOAD
 .include $ROOT/benches/tia_frontend.sp
 
+* With the timing comparator on the shaper, the operating point at ss_cold failed through gmin
+* and source stepping on some decks. 1 TOhm from every node to ground lets it converge and moves
+* the margins by less than 0.03 deg.
+.option rshunt=1e12
+
 Vdd vdd 0 {vdd}
 Vgc_on gc_on 0 {vdd}
 Vgc_off gc_off 0 0

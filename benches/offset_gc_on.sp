@@ -3,6 +3,11 @@ Front end with gain control on: differential offset at the output select
 * FRONT END AND ITS LOAD
 .include $ROOT/benches/tia_frontend.sp
 
+* With the timing comparator on the shaper, the operating point at ss_cold failed through gmin
+* and source stepping on some decks. 1 TOhm from every node to ground lets it converge and moves
+* the margins by less than 0.03 deg.
+.option rshunt=1e12
+
 Vdd vdd 0 {vdd}
 Vgc_on gc_on 0 {vdd}
 Xon pd outp outn routp routn selp seln gc_on vdd frontend

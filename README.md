@@ -44,23 +44,30 @@ not met and every part that is not built, each with its reason.
 `doc/datasheet.md` gives every row at every corner with its view and the run that made it, and
 the main curves. In short, on the committed tree:
 
-- Every binding row of the specification is met at every corner. The walk is 88.5, 100.2,
-  104.6 and 78.0 ps at tt, ss_hot, ss_cold and ff_cold (limit 120).
-- The offset after the start-up search is at most 0.205 mV over 10 seeds at every corner
-  (limit 0.3), and the model's walk agrees with the transistors within 2.3 ps at tt (limit 20).
+- Every binding row of the specification is met at every corner. The walk is 83.3, 92.8,
+  101.6 and 76.9 ps at tt, ss_hot, ss_cold and ff_cold (limit 120).
+- The differentiator hands the gain-stage input 0.88 to 0.90 of its signal (project row, at
+  least 0.85), and the zero-crossing slope there is 3.99 to 5.86 mV/ns.
+- The offset after the start-up search is at most 0.229 mV over 10 seeds at every corner
+  (limit 0.3), and the model's walk agrees with the transistors within 11.6 ps at tt (limit 20).
 - The logic's testbench, reset test and flow rows are met: no failed check in 136 searches,
   11.15 ns of setup and 0.087 ns of hold slack after routing, no route violation.
-- Of the project's own rows, the gc-on noise (536.6 nA at ff_cold, 509.0 at tt, limit 500) and
-  the arming threshold's tracking under mismatch (17 of 40 seeds over 15%) are missed.
-- Of the stretch rows, the gc-off jitter is met (at most 9.54 ps), and the gc-on jitter
-  (38 to 76 ps), the 60 ps walk and the 5.5 mV/ns slope are missed.
-- At the crossed corners below, the walk misses at ss_hot_bcs (154.9 ps) and the input noise
-  at ff_hot_low (156.1 nA) and ss_hot_bcs (150.3 nA).
+- Only a zero crossing after `arm` can set `stop`. The stop latch's testbench holds it at every
+  corner, and `make noisy-chain` runs the whole circuit with seeded noise sized from `.noise`
+  (NOISY_SHORT).
+- Of the project's own rows, the gc-on noise (527.3 nA at ff_cold, limit 500), the arming
+  threshold's tracking under mismatch (17 of 40 seeds over 15%) and the walk under mismatch
+  (128.1 ps in one of four seeds at ss_cold) are missed.
+- Of the stretch rows, the gc-off jitter is met (at most 9.06 ps, model), and the gc-on jitter
+  (31 to 62 ps), the 60 ps walk and the 5.5 mV/ns slope (met at ff_cold only, 0.03 short at
+  tt) are missed.
+- At the crossed corners below, the walk misses at ss_hot_bcs (CROSSED_WALK) and the input noise
+  at ff_hot_low (CROSSED_NOISE).
 
-`signoff/pending` lists the missed rows with their best figures. The two at the locked corners
-have at least three recorded attempts each in `doc/failures.md`. A clean-clone CI run
-(`.ci/run`) of the same circuits took 26.2 minutes on 8 cores, within the 30 minutes that it
-should take.
+`signoff/pending` lists the missed rows with their best figures. The gc-on noise, the arming
+threshold and the crossed-corner input noise have at least three recorded attempts each in
+`doc/failures.md`. The walk under mismatch and at ss_hot_bcs have fewer. A clean-clone CI run
+(`.ci/run`) of this tree took CI_TIME on 8 cores.
 
 ## How it works
 
@@ -200,7 +207,9 @@ and the wires between blocks keep their estimated loads in `cells/odiris.spice`.
 | `mismatch_chain` | the chain up to the cases at the code found, 4 mismatch samples at ss_hot and ss_cold |
 | `model`, `model_check` | the model's block runs and its figures at every corner; the model against the transistors at tt |
 | `rtl`, `flow` | the logic's testbench in Icarus; its OpenROAD flow and timing |
-| `timing`, `arming`, `latch` | the timing path, the arming comparator and the stop latch alone (no row reads them) |
+| `latch` | the stop latch alone through its arm, clear, late-arm and noise-edge sequences at every corner (row `latch_function`) |
+| `timing`, `arming` | the timing path and the arming comparator alone (no row reads them) |
+| `noisy_chain` (`benches/noisy.toml`) | the whole circuit and the start-up logic with seeded noise sized from `.noise`, 40 windows of every stop case at tt and ss_hot (`make noisy-chain`), or 200 at tt (`make noisy-chain-long`), outside CI |
 | `tia_alone`, `replica_alone` | each drawn cell alone on its extraction, for its own configuration |
 
 The chain starts from the 1 us supply ramp and releases `rst_n` at its end. The start-up search

@@ -286,7 +286,8 @@ or extracted layout).
   extracted front end).** The flip-flop took `arm or armed or q` on `crossing` delayed by 0.9 ns
   (tt) to 1.4 ns (ss_hot), so a fall of an idle, chattering `crossing` shortly before `arm` rose
   was taken as the stop. The noiseless chain cannot show it. The noisy chain, with seeded noise
-  sized from .noise, runs the landed latch beside the current one on the same inputs. At tt one
+  sized from .noise, runs the landed latch beside the current one on the same inputs. With the
+  earlier differentiator, at tt one
   deck of 10 noisy windows of each stop case and 2 of each other case gave no early, missed or
   extra stop with either latch, and the jitter was 57.7 ps at 2 uA and 67.8 ps at 20 uA with
   gain control on (72.6 and 50.4 ps from .noise over the slope). At ss_hot 40 noisy windows of
@@ -304,7 +305,10 @@ or extracted layout).
   window of the whole circuit costs about 500 time points, 30 to 40 s of CPU at tt and ss_hot,
   even without noise, and the search about 75 s. 40 windows of each stop case and 8 of each
   case that must not stop took 231 CPU minutes at ss_hot, in two decks. The windows are
-  therefore shared among decks, each with its own search, two simulated at a time. Open.
+  therefore shared among decks, each with its own search. A short run of two noisy windows a
+  stop case in CI would still have added about 16 CPU minutes a corner and kept CI over 30
+  minutes, so the noisy chain runs only as make targets (`make noisy-chain`), and CI holds the
+  latch's noise-edge sequence at every corner instead. Open.
 
 ## Layout
 
@@ -419,6 +423,14 @@ or extracted layout).
   a moment while their gates cross mid-supply, so the bit's current sources drive a floating
   node. The 0.27 pF run and every earlier chain passed that corner, so the node was left as it
   is. Should a run stop there again, the steering gates want make-before-break drive.
+- **Walk of 128.1 ps under mismatch at ss_cold with the new differentiator (extracted front end,
+  open).** In `mismatch_chain` the second of four seeds at ss_cold found code 21 and put the
+  200 uA gc-on stop 128.1 ps after the 20 uA gc-on stop (5.2616 against 5.1335 ns), with
+  4.90 mV/ns at the gain-stage input for the 20 uA gc-on return. The gc-off cases spread only
+  37 ps. The compression of the front end at 200 uA and the residual on the smallest gc-on slope
+  add up within the gc-on setting alone, so the select's delay match cannot move it. The other
+  seven seeds gave 53.0 to 107.9 ps. The draws changed with the device list of the new shaper and
+  DAC, so the earlier design was not run on the same draw. No attempt has been made yet.
 
 ## Start-up search and model
 
