@@ -548,14 +548,17 @@ otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks
 
 - E1 and F3: ``differentiator_gain`` 0.893, 0.904, 0.904 and 0.878 (model); ``slope_mv_per_ns``
   5.47, 3.99, 5.01 and 5.86 (was 4.08, 3.06, 3.62 and 4.70); ``walk_ps`` 83.3, 92.8, 101.6 and
-  76.9. At ss_hot_bcs the walk is CROSSED_WALK (``make crossed``), still over 120 ps: the
+  76.9. At ss_hot_bcs the walk is 149.1 ps (``make crossed``), still over 120 ps: the
   comparator's overdrive delay there follows the gain that its low-value load resistors lose.
 - E2 and F1: ``latch_errors`` 0 at every corner, the noise fall ahead of ``arm`` included. The
   latch's delay from ``crossing`` to ``stop`` is 1347, 2024, 1885 and 916 ps (model latch runs).
-  NOISY_REVIEW
+  ``noisy_chain`` before the new differentiator gave no early, missed or extra stop in 40
+  noisy windows of every stop case at ss_hot and 10 at tt, and none with the landed latch
+  either, so the noise runs did not reproduce E2. The noisy chain was not repeated on the
+  final tree.
 - F2: every chain and mismatch chain window after the search, both settings, gave no stop error.
 - F4: offset before trim -5.47 to 3.45 mV over 40 seeds, the residual at most 0.229 mV.
 - F5: the bench prints each source's density, band and rms in the run against its record.
 - F6: CI holds the latch's sequences, and the noisy chain runs as make targets.
 - F7: share 0.895 to 0.905 at 10 MHz and 0.908 to 0.919 at 300 MHz; replica margins 77.9 to
-  88.0 deg (ss_cold from ``loop_replica`` with the operating-point option below).
+  88.0 deg (ss_cold after the 1 TOhm node shunt that lets its operating point converge).

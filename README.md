@@ -54,20 +54,25 @@ the main curves. In short, on the committed tree:
   11.15 ns of setup and 0.087 ns of hold slack after routing, no route violation.
 - Only a zero crossing after `arm` can set `stop`. The stop latch's testbench holds it at every
   corner, and `make noisy-chain` runs the whole circuit with seeded noise sized from `.noise`
-  (NOISY_SHORT).
+  (no early, missed or extra stop in 40 noisy windows of every stop case at ss_hot and 10 at tt,
+  run before the new differentiator and not yet repeated on this tree).
 - Of the project's own rows, the gc-on noise (527.3 nA at ff_cold, limit 500), the arming
   threshold's tracking under mismatch (17 of 40 seeds over 15%) and the walk under mismatch
   (128.1 ps in one of four seeds at ss_cold) are missed.
 - Of the stretch rows, the gc-off jitter is met (at most 9.06 ps, model), and the gc-on jitter
   (31 to 62 ps), the 60 ps walk and the 5.5 mV/ns slope (met at ff_cold only, 0.03 short at
   tt) are missed.
-- At the crossed corners below, the walk misses at ss_hot_bcs (CROSSED_WALK) and the input noise
-  at ff_hot_low (CROSSED_NOISE).
+- At the crossed corners below, the walk misses at ss_hot_bcs (149.1 ps), the chain at
+  ss_cold_high stopped during the start-up search, and the chain at ff_cold_wcs did not finish. The input noise now meets 150 nA at all six.
 
 `signoff/pending` lists the missed rows with their best figures. The gc-on noise, the arming
 threshold and the crossed-corner input noise have at least three recorded attempts each in
-`doc/failures.md`. The walk under mismatch and at ss_hot_bcs have fewer. A clean-clone CI run
-(`.ci/run`) of this tree took CI_TIME on 8 cores.
+`doc/failures.md`. The walk under mismatch and at ss_hot_bcs have fewer. CI is over the 30
+minutes that it should take. A clean-clone CI run (`.ci/run`) of the circuits of this tree took
+34.6 minutes on 8 cores, with only low-priority runs beside it (221 CPU minutes, the spec rows
+29 minutes of it). The last one, of this tree's benches, passed in 44.2 minutes with
+`make crossed` and a chain run beside it. The chains, the mismatch chains and the calibration
+samples take most of the time.
 
 ## How it works
 
@@ -246,23 +251,32 @@ majority of 31 samples still holds the residual.
 The four locked corners keep process, supply and temperature in step. `make crossed` runs
 every block's benches and the chain, outside CI, at six corners that cross them within the
 specification's ranges (`benches/crossed.toml`). The figures below come from one `make crossed`
-run of the committed tree, with the TIA and replica extracted and every other block on its
-schematic.
+run of the circuits of this tree (the loop decks before their operating-point option), with
+the TIA and replica extracted and every other block on its schematic.
 
 | corner | process, supply, temperature, passives | walk (ps) | input noise (nA) | bandwidth (MHz) | smallest margin (deg) | stop errors |
 |---|---|---|---|---|---|---|
-| `ss_cold_high` | ss, 1.26 V, -20 C, wcs | 94.4 | 122.1 | 374.5 | 62.3 | 0 |
-| `ff_hot_low` | ff, 1.14 V, 100 C, bcs | 96.9 | **156.1** | 363.0 | 62.4 | 0 |
-| `ss_hot_bcs` | ss, 1.14 V, 100 C, bcs | **154.9** | **150.3** | 308.3 | 65.3 | 0 |
-| `ff_cold_wcs` | ff, 1.26 V, -20 C, wcs | 90.5 | 123.9 | 412.6 | 62.7 | 0 |
-| `sf_hot_low` | sf, 1.14 V, 100 C, typical | 88.5 | 141.9 | 325.3 | 64.3 | 0 |
-| `fs_hot_low` | fs, 1.14 V, 100 C, typical | 93.1 | 140.8 | 316.9 | 64.7 | 0 |
+| `ss_cold_high` | ss, 1.26 V, -20 C, wcs | **stopped** | 116.8 | 355.9 | 62.8 | **stopped** |
+| `ff_hot_low` | ff, 1.14 V, 100 C, bcs | 96.4 | 148.6 | 343.5 | 62.3 | 0 |
+| `ss_hot_bcs` | ss, 1.14 V, 100 C, bcs | **149.1** | 143.1 | 292.2 | 64.9 | 0 |
+| `ff_cold_wcs` | ff, 1.26 V, -20 C, wcs | **not finished** | 118.4 | 391.1 | 63.5 | **not finished** |
+| `sf_hot_low` | sf, 1.14 V, 100 C, typical | 79.0 | 135.4 | 307.7 | 64.4 | 0 |
+| `fs_hot_low` | fs, 1.14 V, 100 C, typical | 92.1 | 134.1 | 300.0 | 64.4 | 0 |
 
-Transimpedance (3342 to 4309 Ohm), start-up (at most 242 ns), power, trim range (at least
-6.30 mV) and every loop's margin hold at all six. The two misses are in `signoff/pending` and
-in the failure notes. With bcs passives the shorter CR leaves the 2 uA zero crossing only
-2.94 mV/ns at ss_hot_bcs. Hot and with low-value feedback resistors, the noise of the
-first-stage loads takes the input noise over its limit.
+Transimpedance (3342 to 4310 Ohm), power, trim range (at least 6.26 mV) and every loop margin
+that was formed hold at all six (the gc-on common-mode figures of `loop_tia` at ss_cold_high
+were not reached before that run was stopped), and the input noise now meets 150 nA at all six, because the larger differentiator capacitance also narrows
+the TIA's band at the fast corners. The walk at ss_hot_bcs stays over 120 ps. With low-value
+load resistors the shaper's gain stage and the comparator's first stages lose about half their
+gain, and the model puts 83 ps of the walk in the comparator's overdrive delay between the 2 and
+20 uA slopes and 55 ps in half an LSB of residual. The shorter CR of the bcs passives, given here
+before as the cause, does not limit it. At ss_cold_high the chain stopped at 4.33 us with
+"timestep too small", during the start-up search. It is the failure seen once before at ss_cold
+(failure notes): while a trim bit changes, both steering switches of the bit can be off at once
+and its current sources drive a floating node. The chain at ff_cold_wcs ran out of signoff's
+time limit beside a CI run, and run again alone it had not finished after 25 CPU minutes,
+more than twice the ff_cold chain, when the session's time ran out. The misses are in
+`signoff/pending`.
 
 ## Layout of the repository
 

@@ -222,7 +222,20 @@ whole circuit runs the start-up search first. Its figures are estimates from `.n
 window costs about 50 s of CPU, so the run of 40 windows a case is a make target
 (`make noisy-chain`), outside CI.
 
-NOISY_TABLE
+The runs below were made with the present stop latch and front end, but before the new
+differentiator and trim DAC were merged, and are not yet repeated on this release. The landed
+latch ran beside the present one on the same signals.
+
+| corner | noisy windows of each stop case, of each other case | early, missed, extra stops | landed latch | jitter at 2 uA, gc off (ps rms) | jitter at 20 uA, gc on (ps rms) |
+|---|---|---|---|---|---|
+| ss_hot | 40, 8 (two decks, `signoff sim`) | 0, 0, 0 | 0, 0, 0 | 112.0 (101.8 from `.noise` over the slope) | 89.4 (79.4) |
+| tt | 10, 2 (one deck, run outside signoff on the same deck) | 0, 0, 0 | 0, 0, 0 | 57.7 (72.6) | 67.8 (50.4) |
+
+Neither latch gave an early stop in these windows, so the runs did not reproduce the fault
+that the present latch removes. Only the latch testbench's noise fall shows it, and there the
+landed latch gives a stop and the present one does not. The jitter misses its 15 ps stretch
+limit in both settings. It comes mostly from the timing path's own noise, which the new
+differentiator lowers against the signal.
 
 ## Trim and calibration
 
@@ -302,15 +315,17 @@ between blocks keep the estimated loads of `cells/odiris.spice`.
 
 - The gc-on input noise misses the project's own 500 nA at ff_cold (527.3 nA).
 - At corners that cross the four above (`make crossed`, README), the walk misses at ss
-  transistors, 1.14 V and 100 C with bcs passives (CROSSED_WALK), because the gain stage and the
-  comparator's first stages lose about half their gain with low-value load resistors. The input
-  noise misses at ff transistors, 1.14 V and 100 C with bcs passives (CROSSED_NOISE).
+  transistors, 1.14 V and 100 C with bcs passives (149.1 ps), because the gain stage and the
+  comparator's first stages lose about half their gain with low-value load resistors. At ss
+  transistors, 1.26 V and -20 C with wcs passives the chain stopped during the start-up search,
+  where a trim bit's steering switches can both be off while the bit changes.
 - Under mismatch one of four seeds at ss_cold gives a walk of 128.1 ps at the code it found.
 - The arming threshold tracks V(arm_th)/50 within 2.9 to 6.7% without mismatch, but its offset
   (about 0.45 mV sigma at the TIA output) takes 17 of 40 seeds beyond 15% at V(arm_th) = 0.1 V.
   The margins to the 0.5 and 2 uA pulses at V(arm_th) = 0.2 V hold in every seed.
 - The gc-on jitter at 20 uA (31 to 62 ps rms, model) is set by the timing path's own noise
   against a tenth of the gc-off signal.
-- The TIA's gc-off phase margin at ff_cold is 57.6 deg and its input noise there 137.7 nA. A
-  larger feedback capacitance widened both and cost the bandwidth at ss_hot (failure notes).
+- The TIA's gc-off phase margin at ff_cold is 57.6 deg, above the 55 deg limit but short of
+  the 60 deg aimed for. A larger feedback capacitance widened it and cost the bandwidth at
+  ss_hot (failure notes).
 - Only the TIA and the replica are drawn. The rows on the other blocks are schematic figures.

@@ -492,12 +492,16 @@ or extracted layout).
 ones within the specification's ranges (slow and cold at 1.26 V, fast and hot at 1.14 V, each
 transistor corner against the other passive corner, and both skewed corners hot at 1.14 V).
 
-- **Walk of 202.2 ps at ss_hot_bcs, then 154.9 ps with the delay match (open).** With bcs rppd
-  and cmim the CR is shorter and the 2 uA zero crossing has 2.94 mV/ns at the gain-stage input,
-  against 3.77 at ss_hot. At code 15 the gc-off cases alone spread 145 ps. Before the delay
+- **Walk of 202.2 ps at ss_hot_bcs, then 154.9 ps with the delay match (open).** The 2 uA zero
+  crossing had 2.94 mV/ns at the gain-stage input, against 3.77 at ss_hot, and at code 15 the
+  gc-off cases alone spread 145 ps. The shorter CR of the bcs passives was first given as the
+  cause, which was wrong: the differentiator handed the gain-stage input only 0.63 of its
+  signal, whatever its time constant. With the new differentiator (0.88 to 0.90) the walk there
+  is 149.1 ps with 3.66 mV/ns, and the rest follows the comparator's gain, which falls with the
+  bcs load resistors. Before the delay
   match the walk also missed at fs_hot_low (126.8 ps) and ff_hot_low (123.8 ps), which are now
   93.1 and 96.9 ps. The cure is the slope of the walk budget, which no attempt has reached yet.
-- **Input noise of 156.1 nA at ff_hot_low and 150.3 nA at ss_hot_bcs (open).** Hot, with bcs
+- **Input noise of 156.1 nA at ff_hot_low and 150.3 nA at ss_hot_bcs (closed).** Hot, with bcs
   feedback resistors and a lower transimpedance (3436 and 3342 Ohm). At ff_hot_low the
   first-stage NMOS loads give 47% of the output noise power, the feedback resistors 19% and
   the first-stage resistors 6%. Loads of half the width in both amplifiers took the schematic
@@ -505,3 +509,16 @@ transistor corner against the other passive corner, and both skewed corners hot 
   because the loads sit near weak inversion where their transconductance hardly follows the
   width. Longer or degenerated loads raise the first stage's output level, which the output
   stage's tail needs at ss_cold.
+  With the new differentiator's 0.75 pF on the select, and the benches loading the shaper with
+  the real timing comparator, the TIA's band narrows at the fast corners and the input noise is
+  148.6 nA at ff_hot_low and 143.1 nA at ss_hot_bcs, within 150 nA at all six corners. The
+  ranking above also counted each device twice (TIA and replica section).
+- **Chain stopped at ss_cold_high (open).** With the new trim DAC the chain at ss, 1.26 V and
+  -20 C with wcs passives stopped with "timestep too small" at 4.33 us, during the start-up
+  search, as it once did at ss_cold with 0.22 pF of delay capacitance (Chain section). While a
+  trim bit changes, both steering switches of the bit can be off at once, so its current sources
+  drive a floating node. The steering gates want make-before-break drive. Not yet tried.
+- **Chain at ff_cold_wcs did not finish (open).** In the first `make crossed` run it ran at low
+  priority beside a CI run and passed signoff's time limit. Run again at normal priority, it had
+  not finished after 25 CPU minutes, more than twice the ff_cold chain, and was stopped. Its log
+  shows only the initial transient solution, so where the time went was not found.
