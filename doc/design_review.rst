@@ -543,7 +543,7 @@ calculation.
      - None needed if the share holds.
      - ``tia_ac`` share at 10 and 300 MHz and ``loop_replica`` at every corner.
 
-The covering runs of E1, E2 and F1 to F7, from the clean-clone CI run of bf9fa8a unless named
+The covering runs of E1, E2 and F1 to F7, from the clean-clone CI run of f0922c3 unless named
 otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks schematic):
 
 - E1 and F3: ``differentiator_gain`` 0.893, 0.904, 0.904 and 0.878 (model); ``slope_mv_per_ns``
@@ -561,4 +561,4 @@ otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks
 - F5: the bench prints each source's density, band and rms in the run against its record.
 - F6: CI holds the latch's sequences, and the noisy chain runs as make targets.
 - F7: share 0.895 to 0.905 at 10 MHz and 0.908 to 0.919 at 300 MHz; replica margins 77.9 to
-  88.0 deg (ss_cold after the 1 TOhm node shunt that lets its operating point converge).
+  88.0 deg (ss_cold converges with a 1 TOhm node shunt in that deck).

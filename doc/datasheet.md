@@ -80,7 +80,7 @@ an LSB, so the code found leaves at most half an LSB of offset. A search takes 3
 ## Electrical characteristics
 
 All figures come from `signoff run signoff/odiris.toml` in the clean-clone CI run of commit
-bf9fa8a, whose circuits, benches and logic are those of this release. The TIA
+f0922c3, whose circuits, benches and logic are those of this release. The TIA
 and the replica are simulated on their extracted layouts (capacitance only) in every bench
 that contains them. The other blocks are simulated on their schematics with junction areas and
 the estimated wire loads of `cells/odiris.spice`. Rows with mismatch give the range over the
