@@ -198,7 +198,7 @@ and the wires between blocks keep their estimated loads in `cells/odiris.spice`.
 
 | bench | what it runs |
 |---|---|
-| `tia_ac` | AC of the front end with the output select, shaper and arming comparator as load, both gain settings: transimpedance and bandwidth with the disabled replica and alone, gc-on figures at the select's output, replica share at 10 and 300 MHz, group delay in both settings, select on-resistances |
+| `tia_ac` | AC of the front end with the output select, shaper, timing comparator and arming comparator as load, both gain settings: transimpedance and bandwidth with the disabled replica and alone, gc-on figures at the select's output, replica share at 10 and 300 MHz, group delay in both settings, select on-resistances |
 | `tia_noise` | .noise to 1 GHz: gain control off at the TIA output (with and without the replica), on at the select's output, and the feedback resistors' own floor |
 | `loop_tia`, `loop_replica` | Tian's double injection on every differential and common-mode loop, both settings, with each setting's margin and crossover |
 | `offset_gc_on` | operating point with gain control on, differential offset at the select's output, 10 mismatch samples a corner |
