@@ -74,7 +74,7 @@ step-check: setup layout cosim
 	$(PYTHON) -m odiris.step_check
 
 # every block's benches and the chain at corners that cross the locked ones, outside CI
-CROSSED := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,sf_hot_low,fs_hot_low
+CROSSED := ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_bcs,ff_cold_wcs,sf_hot_low,fs_hot_low
 CROSSED_BENCHES := tia_ac tia_noise loop_tia loop_replica trim arming latch timing startup power chain
 
 crossed: setup layout cosim
