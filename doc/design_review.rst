@@ -562,3 +562,22 @@ otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks
 - F6: CI holds the latch's sequences, and the noisy chain runs as make targets.
 - F7: share 0.895 to 0.905 at 10 MHz and 0.908 to 0.919 at 300 MHz; replica margins 77.9 to
   88.0 deg (ss_cold converges with a 1 TOhm node shunt in that deck).
+
+Findings on the released design
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The documents left unstated the photodiode's direction, the code's hold over
+       temperature and the search's error under noise.
+     - Medium
+     - The pin table and README state all three.
+     - None; documents only.

@@ -1,8 +1,9 @@
 # Odiris
 
 Odiris is the receiver front end of a pulsed time-of-flight LIDAR level sensor in IHP SG13G2.
-A photodiode current pulse enters at `pd`, and one rising edge leaves at `stop` for an
-off-chip TDC. The pulse is timed at the zero crossing of its CR-differentiated copy, so the
+A photodiode current pulse flows into `pd` (the diode's anode at `pd`, its cathode at a quiet
+supply above it), and one rising edge leaves at `stop` for an off-chip TDC. Current out of `pd`
+times the wrong lobe, and small returns then give no stop. The pulse is timed at the zero crossing of its CR-differentiated copy, so the
 edge does not move with amplitude while the chain stays linear. A replica of the TIA in
 parallel at the input takes nine tenths of the current when gain control is on, which folds
 the 40 dB input range (2 to 200 uA) into 20 dB (8 to 80 mV). With gain control on, the timing
@@ -137,6 +138,10 @@ two flip-flops, keeps the bit when most are high. The search takes 323 clocks (6
 ends with `cal` low and `done` high. `trim_override` puts `trim_value` on `trim` at any time,
 for production test.
 
+The code holds near the temperature at which the search ran. Under mismatch the untrimmed
+offset of the gain stage and the timing comparator drifts with temperature, so the system
+repeats the search (a reset, with `rearm` high) after the die temperature has moved.
+
 - `make rtl` (bench `rtl`) runs the Icarus testbench `benches/offset_search_tb.sv`. A comparator
   model drives `crossing` from an offset in LSB, the half-LSB shift while `cal` is high and the
   code on `trim`, with random delays, 0.3 LSB rms of decision noise in part of the searches, and
@@ -244,7 +249,8 @@ that the logic left on the trim pins, and measures the trip left at that code wi
 (`offset_after_mv`). With `--noisy` it first sizes the gain-stage input's own noise from a
 `.noise` run of the same blocks (about 0.22 mV rms), then adds it as a seeded random source
 drawn once a clock, so every sample of `crossing` sees an independent draw, and shows that the
-majority of 31 samples still holds the residual.
+majority of 31 samples holds the residual in those searches. A trial whose trip lies close to
+zero can still go the wrong way under noise, and the search then ends one code off.
 
 ## Crossed corners
 

@@ -28,7 +28,7 @@ The analog front end (`cells/odiris.spice`, subcircuit `odiris`):
 
 | pin | direction | function |
 |---|---|---|
-| `pd` | in | photodiode current; the diode's other side is at a quiet supply |
+| `pd` | in | photodiode current, flowing into `pd` (anode at `pd`, cathode at a quiet supply above it); current out of `pd` times the wrong lobe, and small returns give no stop |
 | `vdd`, `vss` | supply | 1.14 to 1.26 V |
 | `iref` | in | 50 uA reference current |
 | `gc` | in | gain control; high enables the replica, which takes nine tenths of the input current |
@@ -74,7 +74,10 @@ the front end's start-up (at most 277 ns at every corner), and decides the five 
 the MSB down. Each trial code is held for 8 clocks, and a majority of 31 samples of `crossing`
 keeps the bit when most are high. While `cal` is high an extra DAC unit lowers the trip by half
 an LSB, so the code found leaves at most half an LSB of offset. A search takes 323 clocks
-(6.46 us) and ends with `cal` low and `done` high.
+(6.46 us) and ends with `cal` low and `done` high. The code holds near the temperature at which
+the search ran. Under mismatch the untrimmed offset of the gain stage and the timing comparator
+drifts with temperature, so the system repeats the search (a reset, with `rearm` high) after
+the die temperature has moved.
 
 
 ## Electrical characteristics
@@ -252,8 +255,10 @@ offset at the gain-stage input is -5.47 to 3.45 mV before trim and at most 0.229
 search (0.192, 0.226, 0.229 and 0.199 mV at tt, ss_hot, ss_cold and ff_cold) (`calibration`,
 schematic, with the logic in Icarus through d_cosim). The smaller gain pair widened the offset
 before trim, and every seed stays at least 2.0 mV inside its corner's span. With the input's
-own noise sized from `.noise`, the four seeds at tt still leave 0.055 to 0.192 mV
-(`calibration_noisy`).
+own noise sized from `.noise`, the searches on the four seeds at tt leave 0.055 to 0.192 mV
+(`calibration_noisy`), and the figure covers those four searches only. A trial whose trip lies
+close to zero can still go the wrong way under noise, and the search then ends one code off
+with more than half an LSB left.
 
 ![Offset before trim and after the search](calibration.png)
 
