@@ -37,9 +37,10 @@ XRZP zcp o1p vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as in the TIA
 XRZN zcn o1n vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as XRZP
 
 * FEEDBACK
-* Rf/9 and 9 Cf. The series switch sits on the output side, so that the open network only hangs
-* a few tens of femtofarads on the input nodes. Its on-resistance of about 50 Ohm is part of the
-* 444 Ohm, and it is wide so that its spread over the corners stays small against the rppd.
+* Rf/9 and about eight times the TIA's Cf. The series switch sits on the output side, so that
+* the open network only hangs a few tens of femtofarads on the input nodes. Its on-resistance of
+* about 50 Ohm is part of the 444 Ohm, and it is wide so that its spread over the corners stays
+* small against the rppd.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
 XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice the NMOS
 XSFP outn gc swn vss sg13_lv_nmos w=80u l=0.13u ng=16 ; NMOS half of the 50 Ohm switch
@@ -48,7 +49,7 @@ XSFN outp gc swp vss sg13_lv_nmos w=80u l=0.13u ng=16 ; NMOS half, as XSFP
 XSFM outp gcb swp vdd sg13_lv_pmos w=160u l=0.13u ng=32 ; PMOS half, as XSFQ
 XRFP fbp swn vss rppd w=2u l=2.8u b=0 ; 400 Ohm with the switch's 50
 XRFN fbn swp vss rppd w=2u l=2.8u b=0 ; as XRFP
-XCFP fbp swn cap_cmim w=18.9u l=18.9u ; 0.54 pF, nine times the TIA's Cf
+XCFP fbp swn cap_cmim w=18.9u l=18.9u ; 0.54 pF, about eight times the TIA's Cf
 XCFN fbn swp cap_cmim w=18.9u l=18.9u ; as XCFP
 
 * OFF-SWITCH COUPLING

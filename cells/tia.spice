@@ -38,8 +38,8 @@ XRZN zcn o1n vss rppd w=1u l=9.5u b=0 ; 2.56 kOhm, as XRZP
 * FEEDBACK
 XRFP fbp outn vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm
 XRFN fbn outp vss rppd w=1u l=15.55u b=0 ; 4.07 kOhm, as XRFP
-XCFP fbp outn cap_cmim w=6.3u l=6.3u ; 60 fF, one ninth of the replica's
-XCFN fbn outp cap_cmim w=6.3u l=6.3u ; 60 fF, as XCFP
+XCFP fbp outn cap_cmim w=6.6u l=6.6u ; 66 fF, narrows the fast corners' band for the input noise
+XCFN fbn outp cap_cmim w=6.6u l=6.6u ; 66 fF, as XCFP
 
 * BALANCING CAPACITOR
 XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
@@ -48,20 +48,22 @@ XCBAL inn vss cap_cmim w=15.2u l=15.2u ; 0.35 pF
 * With gc high the replica's nine-times feedback admittance shares the input node. A second
 * Miller branch, switched in with gc, lowers the amplifier's gain above the input node's own pole
 * and leaves the DC gain alone, so the gc-on loop keeps the gc-off loop gain and crossover. Both
-* amplifiers carry the same branch, which keeps their gains equal. Its capacitance sets the gc-on
-* group delay to the gc-off one at 100 MHz; the gc-on loop ends up better damped than the gc-off
-* one. The keeper holds the branch at the first-stage level while it is off, so that gc
-* switches it in without a step.
+* amplifiers carry such a branch. The TIA's is 1.26 times the replica's, because its Cf and
+* keeper slow the gc-off response, and its own branch slows the gc-on response without slowing
+* the replica alone. With the select's delay match the branches set the gc-on group delay to the
+* gc-off one at 100 MHz; the gc-on loop ends up better damped than the gc-off one. The keeper
+* holds the branch at the first-stage level while it is off, so that gc switches it in without a
+* step.
 XMGN gcb gc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gcb inverter, gc is a static control
 XMGP gcb gc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gcb inverter, PMOS twice the NMOS
-XCXP outp mxp cap_cmim w=35u l=40.7u ; 2.14 pF, sets the gc-on delay to the gc-off one on the extracted layout
-XCXN outn mxn cap_cmim w=35u l=40.7u ; as XCXP
+XCXP outp mxp cap_cmim w=35u l=51.43u ; 2.70 pF, with the select's delay match sets the gc-on delay to the gc-off one
+XCXN outn mxn cap_cmim w=35u l=51.43u ; as XCXP
 XSXP mxp gc nxp vss sg13_lv_nmos w=60u l=0.13u ng=12 ; NMOS half of the branch switch
 XSXQ mxp gcb nxp vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; PMOS half, which carries it at the first-stage level
 XSXN mxn gc nxn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; as XSXP
 XSXM mxn gcb nxn vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; as XSXQ
 XRXP nxp o1p vss rppd w=2u l=0.5u b=0 ; nulling resistor of the branch, with the switch
 XRXN nxn o1n vss rppd w=2u l=0.5u b=0 ; as XRXP
-XRKP mxp nxp vss rppd w=0.5u l=26.6u b=0 ; 14 kOhm keeper, which also damps the gc-off loop
-XRKN mxn nxn vss rppd w=0.5u l=26.6u b=0 ; as XRKP
+XRKP mxp nxp vss rppd w=0.5u l=19u b=0 ; 9.8 kOhm keeper, which also damps the gc-off loop
+XRKN mxn nxn vss rppd w=0.5u l=19u b=0 ; as XRKP
 .ends

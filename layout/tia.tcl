@@ -79,7 +79,7 @@ foreach order {{P N N P} {N P P N}} first {0 2} {
 
 # BRANCH KEEPERS
 # Each keeper is four quarters in series, interdigitated as P N N P P N N P.
-set keeper {w 0.5 l 6.65}      ;# XRKP, XRKN, four quarters each
+set keeper {w 0.5 l 4.75}      ;# XRKP, XRKN, four quarters each
 set units {}
 foreach side {P N N P P N N P} {
     lappend units [list XRK${side}_[incr quarter($side)] $keeper [list kp${side}$quarter($side) kp${side}[expr {$quarter($side) - 1}]]]
@@ -152,8 +152,8 @@ foreach diode {XMB0 XMB1} nets {{ib ib vss} {vcas ib vss}} first {0 2} {
 # Each is stacked from the bottom and taken out at a row of its nets (0 is the first input pair row).
 set balance 15.2               ;# XCBAL
 set miller 10.0                ;# XCCP, XCCN
-set branch {30 23.7}          ;# XCXP, XCXN, two halves each
-set feedback_cap 6.3           ;# XCFP, XCFN
+set branch 30                  ;# XCXP, XCXN, two halves each
+set feedback_cap 6.6           ;# XCFP, XCFN
 set left [expr {$trunk([lindex $trunks end]) + 2.2}]
 foreach {name size row top_plate bottom_plate} [list \
         XCBAL $balance 0 inn vss \
@@ -162,9 +162,9 @@ foreach {name size row top_plate bottom_plate} [list \
         XCXP_0 $branch 5 outp mxp \
         XCXN_0 $branch 7 outn mxn \
         XCXN_1 $branch 9 outn mxn \
-        XCXP_1 $branch 11 outp mxp \
-        XCFP $feedback_cap 13 fbp outn \
-        XCFN $feedback_cap 14 fbn outp] {
+        XCXP_1 $branch 12 outp mxp \
+        XCFP $feedback_cap 14 fbp outn \
+        XCFN $feedback_cap 15 fbn outp] {
     sidecap $name $size $left $row $top_plate $bottom_plate
 }
 
