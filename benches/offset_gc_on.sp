@@ -7,6 +7,10 @@ Front end with gain control on: differential offset at the output select
 * and source stepping on some decks. 1 TOhm from every node to ground lets it converge and moves
 * the margins by less than 0.03 deg.
 .option rshunt=1e12
+* With the default sparse solver the operating point of one mismatch seed at ss_cold failed
+* through gmin and source stepping and the transient op. KLU reaches it, and a 3 us transient
+* from gc low to gc high settles to the same offsets (7.23 mV at the select, 35.56 mV at the TIA).
+.option klu
 
 Vdd vdd 0 {vdd}
 Vgc_on gc_on 0 {vdd}
