@@ -543,12 +543,12 @@ calculation.
      - None needed if the share holds.
      - ``tia_ac`` share at 10 and 300 MHz and ``loop_replica`` at every corner.
 
-The covering runs of E1, E2 and F1 to F7, from the clean-clone CI run of f0922c3 unless named
+The covering runs of E1, E2 and F1 to F7, from the clean-clone CI run of e44232c unless named
 otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks schematic):
 
 - E1 and F3: ``differentiator_gain`` 0.893, 0.904, 0.904 and 0.878 (model); ``slope_mv_per_ns``
-  5.47, 3.99, 5.01 and 5.86 (was 4.08, 3.06, 3.62 and 4.70); ``walk_ps`` 83.3, 92.8, 101.6 and
-  76.9. At ss_hot_bcs the walk is 149.1 ps (``make crossed``), still over 120 ps: the
+  5.36, 4.02, 4.86 and 5.85 (was 4.08, 3.06, 3.62 and 4.70); ``walk_ps`` 84.8, 95.5, 107.6 and
+  80.8. At ss_hot_bcs the walk is 145.1 ps (``make crossed``), still over 120 ps: the
   comparator's overdrive delay there follows the gain that its low-value load resistors lose.
 - E2 and F1: ``latch_errors`` 0 at every corner, the noise fall ahead of ``arm`` included. The
   latch's delay from ``crossing`` to ``stop`` is 1347, 2024, 1885 and 916 ps (model latch runs).
@@ -560,8 +560,8 @@ otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks
 - F4: offset before trim -5.47 to 3.45 mV over 40 seeds, the residual at most 0.229 mV.
 - F5: the bench prints each source's density, band and rms in the run against its record.
 - F6: CI holds the latch's sequences, and the noisy chain runs as make targets.
-- F7: share 0.895 to 0.905 at 10 MHz and 0.908 to 0.919 at 300 MHz; replica margins 77.9 to
-  88.0 deg (ss_cold converges with a 1 TOhm node shunt in that deck).
+- F7: share 0.894 to 0.905 at 10 MHz and 0.903 to 0.912 at 300 MHz; replica margins 76.6 to
+  86.6 deg (ss_cold converges with a 1 TOhm node shunt in that deck).
 
 Findings on the released design
 -------------------------------
@@ -581,3 +581,8 @@ Findings on the released design
      - Medium
      - The pin table and README state all three.
      - None; documents only.
+   * - G2
+     - Input noise 154.0 nA at ff, 1.26 V, 100 C, bcs; no configuration ran it.
+     - High
+     - ``ff_hot_high`` added. TIA Cf 66 fF, keeper 9.8 kOhm, branch 2.70 pF, delay match 0.5 pF.
+     - ``make crossed``; ``tia_noise``, ``chain`` at every corner.

@@ -45,45 +45,50 @@ not met and every part that is not built, each with its reason.
 `doc/datasheet.md` gives every row at every corner with its view and the run that made it, and
 the main curves. In short, on the committed tree:
 
-- Every binding row of the specification is met at every corner. The walk is 83.3, 92.8,
-  101.6 and 76.9 ps at tt, ss_hot, ss_cold and ff_cold (limit 120).
+- Every binding row of the specification is met at the four locked corners. The walk is 84.8,
+  95.5, 107.6 and 80.8 ps at tt, ss_hot, ss_cold and ff_cold (limit 120), and the input noise
+  125.0, 120.1, 108.4 and 132.1 nA (limit 150).
 - The differentiator hands the gain-stage input 0.88 to 0.90 of its signal (project row, at
-  least 0.85), and the zero-crossing slope there is 3.99 to 5.86 mV/ns.
+  least 0.85), and the zero-crossing slope there is 4.02 to 5.85 mV/ns.
 - The offset after the start-up search is at most 0.229 mV over 10 seeds at every corner
-  (limit 0.3), and the model's walk agrees with the transistors within 11.6 ps at tt (limit 20).
+  (limit 0.3), and the model's walk agrees with the transistors within 11.5 ps at tt (limit 20).
 - The logic's testbench, reset test and flow rows are met: no failed check in 136 searches,
   11.15 ns of setup and 0.087 ns of hold slack after routing, no route violation.
 - Only a zero crossing after `arm` can set `stop`. The stop latch's testbench holds it at every
   corner, and `make noisy-chain` runs the whole circuit with seeded noise sized from `.noise`
   (no early, missed or extra stop in 40 noisy windows of every stop case at ss_hot and 10 at tt,
   run before the new differentiator and not yet repeated on this tree).
-- Of the project's own rows, the gc-on noise (527.3 nA at ff_cold, limit 500), the arming
+- Of the project's own rows, the gc-on noise (520.8 nA at ff_cold, limit 500), the arming
   threshold's tracking under mismatch (17 of 40 seeds over 15%) and the walk under mismatch
-  (128.1 ps in one of four seeds at ss_cold) are missed.
-- Of the stretch rows, the gc-off jitter is met (at most 9.06 ps, model), and the gc-on jitter
-  (31 to 62 ps), the 60 ps walk and the 5.5 mV/ns slope (met at ff_cold only, 0.03 short at
+  (136.5 ps in one of four seeds at ss_cold) are missed.
+- Of the stretch rows, the gc-off jitter is met (at most 9.49 ps, model), and the gc-on jitter
+  (31 to 63 ps), the 60 ps walk and the 5.5 mV/ns slope (met at ff_cold only, 0.14 short at
   tt) are missed.
-- At the crossed corners below, the walk misses at ss_hot_bcs (149.1 ps), the chain at
-  ss_cold_high stopped during the start-up search, and the chain at ff_cold_wcs did not finish. The input noise now meets 150 nA at all six.
+- At the crossed corners below, the walk misses at ss_hot_bcs (145.1 ps), the chain at
+  ss_cold_high stopped during the start-up search, and the chain at ff_cold_wcs did not finish.
+  The input noise meets 150 nA at all seven, at most 148.3 nA at ff, 1.26 V and 100 C.
 
-`signoff/pending` lists the missed rows with their best figures. The gc-on noise, the arming
-threshold and the crossed-corner input noise have at least three recorded attempts each in
-`doc/failures.md`. The walk under mismatch and at ss_hot_bcs have fewer. CI is over the 30
-minutes that it should take. A clean-clone CI run (`.ci/run`) of the circuits of this tree took
-34.6 minutes on 8 cores, with only low-priority runs beside it (221 CPU minutes, the spec rows
-29 minutes of it). The last one, of this tree's benches, passed in 44.2 minutes with
-`make crossed` and a chain run beside it. The chains, the mismatch chains and the calibration
-samples take most of the time.
+`signoff/pending` lists the missed rows with their best figures. The gc-on noise and the arming
+threshold have at least three recorded attempts each in `doc/failures.md`. The walk under
+mismatch and at ss_hot_bcs have fewer. CI is over the 30 minutes that it should take. The
+sign-off of the clean-clone CI run of commit e44232c (`.ci/run`) took 30.2 minutes on 8 cores
+(203 CPU minutes), with low-priority `make crossed` runs beside it, and ended at one seed's
+operating point that did not converge, before the tests (failure notes). The chains, the
+mismatch chains and the calibration samples take most of the time.
 
 ## How it works
 
 - `tia`: pseudo-differential cascoded PMOS first stage, NMOS output stage, Miller compensation
-  with a 2.56 kOhm nulling resistor, 4.07 kOhm rppd feedback with 60 fF, two common-mode loops
-  and the 0.35 pF balancing capacitor on `inn`. With `gc` high a second Miller branch (2.14 pF
-  through a 120/60 um transmission gate, with a 14 kOhm keeper that holds it at the first-stage
+  with a 2.56 kOhm nulling resistor, 4.07 kOhm rppd feedback with 66 fF, two common-mode loops
+  and the 0.35 pF balancing capacitor on `inn`. With `gc` high a second Miller branch (2.70 pF
+  through a 120/60 um transmission gate, with a 9.8 kOhm keeper that holds it at the first-stage
   level while it is off) lowers the gain above the input node's pole and leaves the DC gain
-  alone, so the gc-on loop keeps the gc-off loop gain and crossover.
-- `replica`: the same first stage and the same switched Miller branch, 444 Ohm feedback (400 Ohm
+  alone, so the gc-on loop keeps the gc-off loop gain and crossover. The feedback capacitor and
+  the keeper, which also damps the gc-off loop, narrow the band at the fast corners, where most
+  of the input noise lies above 300 MHz. They slow the gc-off response by about 40 ps at
+  100 MHz. The TIA's branch, larger than the replica's, and the select's delay match slow the
+  gc-on response by as much.
+- `replica`: the same first stage, a switched Miller branch of 2.14 pF, 444 Ohm feedback (400 Ohm
   of rppd and the on-resistance of an 80/160 um switch on its output side) with 0.54 pF, and an
   output stage sized for that feedback, the output select, the CR and the arming input. With
   `gc` low the feedback is open and a shunt of about 2 x 444 Ohm keeps the output linear. A 15
@@ -93,12 +98,13 @@ samples take most of the time.
 - `output_select`: two matched pairs of 64 um transmission gates, the TIA side on with `gc` low
   and the replica side with `gc` high, about 95 Ohm each at tt. Both carry the CR current in
   their own setting, so one CR pair, one return pair and one trim entry serve both. With `gc`
-  high a 0.4 pF cap_cmim from each output to vss, through its own NMOS switch, delays the
+  high a 0.5 pF cap_cmim from each output to vss, through its own NMOS switch, delays the
   replica's signal behind the gates. Without it the gc-on stop edges came ahead of the gc-off
   edges of the same select signal at every corner, which the group delays at 100 MHz did not
   show. This is a passive RC after the amplifiers, which the plan ruled out as a delay
-  equaliser because it cannot track their corners. It holds here because the lead it balances
-  is common to both amplifiers, and the chain measures what is left of it as walk.
+  equaliser because it cannot track their corners. It holds here because most of the lead it
+  balances is common to both amplifiers. The rest comes from the TIA's larger Cf and smaller
+  keeper, and the chain measures what is left of both as walk.
 - `shaper`: 0.75 pF cap_cmim and 0.88 kOhm rppd (about 0.66 ns) straight into a resistively
   loaded 24/0.3 um NMOS gain stage, with no switch in the signal path. About 90 fF remains on
   each gain-stage input, so the input gets 0.88 to 0.90 of the differentiated signal. During
@@ -185,7 +191,7 @@ their drain-to-source wiring capacitance. `make layout` builds both GDS files in
 
 | cell | size (um) | area (um2) | extracted wiring (fF) | own rows on the extraction |
 |---|---|---|---|---|
-| `tia` | 80.0 x 223.3 | 17868 | 686 | transimpedance 3515 to 4263 Ohm, bandwidth 361 to 592 MHz (`tia_alone`) |
+| `tia` | 80.0 x 221.4 | 17716 | 696 | transimpedance 3515 to 4263 Ohm, bandwidth 318 to 516 MHz (`tia_alone`) |
 | `replica` | 92.3 x 285.1 | 26319 | 1038 | gc-on transimpedance 366 to 496 Ohm (444 Ohm within 20%), bandwidth 202 to 368 MHz (`replica_alone`) |
 
 Figures from `signoff run signoff/tia.toml` and `signoff run signoff/replica.toml` in the same
@@ -255,34 +261,40 @@ zero can still go the wrong way under noise, and the search then ends one code o
 ## Crossed corners
 
 The four locked corners keep process, supply and temperature in step. `make crossed` runs
-every block's benches and the chain, outside CI, at six corners that cross them within the
-specification's ranges (`benches/crossed.toml`). The figures below come from one `make crossed`
-run of the circuits of this tree (the loop decks before their operating-point option), with
-the TIA and replica extracted and every other block on its schematic.
+every block's benches and the chain, outside CI, at seven corners that cross them within the
+specification's ranges (`benches/crossed.toml`). The figures below come from two
+`signoff sim benches/crossed.toml` runs of the circuits of this tree: every block bench at all
+seven corners, and the chain at the other five. The chain at ss_cold_high and
+ff_cold_wcs was not run again on this tree; its entries come from the run of the previous
+front end, whose trim DAC is the same. The TIA and replica are extracted and every other block
+is on its schematic.
 
 | corner | process, supply, temperature, passives | walk (ps) | input noise (nA) | bandwidth (MHz) | smallest margin (deg) | stop errors |
 |---|---|---|---|---|---|---|
-| `ss_cold_high` | ss, 1.26 V, -20 C, wcs | **stopped** | 116.8 | 355.9 | 62.8 | **stopped** |
-| `ff_hot_low` | ff, 1.14 V, 100 C, bcs | 96.4 | 148.6 | 343.5 | 62.3 | 0 |
-| `ss_hot_bcs` | ss, 1.14 V, 100 C, bcs | **149.1** | 143.1 | 292.2 | 64.9 | 0 |
-| `ff_cold_wcs` | ff, 1.26 V, -20 C, wcs | **not finished** | 118.4 | 391.1 | 63.5 | **not finished** |
-| `sf_hot_low` | sf, 1.14 V, 100 C, typical | 79.0 | 135.4 | 307.7 | 64.4 | 0 |
-| `fs_hot_low` | fs, 1.14 V, 100 C, typical | 92.1 | 134.1 | 300.0 | 64.4 | 0 |
+| `ss_cold_high` | ss, 1.26 V, -20 C, wcs | **stopped** | 112.1 | 335.8 | 66.0 | **stopped** |
+| `ff_hot_low` | ff, 1.14 V, 100 C, bcs | 95.9 | 143.4 | 327.5 | 65.1 | 0 |
+| `ff_hot_high` | ff, 1.26 V, 100 C, bcs | 78.1 | 148.3 | 354.2 | 63.6 | 0 |
+| `ss_hot_bcs` | ss, 1.14 V, 100 C, bcs | **145.1** | 138.4 | 278.7 | 67.8 | 0 |
+| `ff_cold_wcs` | ff, 1.26 V, -20 C, wcs | **not finished** | 113.5 | 367.2 | 66.7 | **not finished** |
+| `sf_hot_low` | sf, 1.14 V, 100 C, typical | 83.8 | 130.7 | 292.6 | 67.3 | 0 |
+| `fs_hot_low` | fs, 1.14 V, 100 C, typical | 90.6 | 129.6 | 285.5 | 67.3 | 0 |
 
-Transimpedance (3342 to 4310 Ohm), power, trim range (at least 6.26 mV) and every loop margin
-that was formed hold at all six (the gc-on common-mode figures of `loop_tia` at ss_cold_high
-were not reached before that run was stopped), and the input noise now meets 150 nA at all six, because the larger differentiator capacitance also narrows
-the TIA's band at the fast corners. The walk at ss_hot_bcs stays over 120 ps. With low-value
-load resistors the shaper's gain stage and the comparator's first stages lose about half their
-gain, and the model puts 83 ps of the walk in the comparator's overdrive delay between the 2 and
-20 uA slopes and 55 ps in half an LSB of residual. The shorter CR of the bcs passives, given here
-before as the cause, does not limit it. At ss_cold_high the chain stopped at 4.33 us with
+Transimpedance (3328 to 4299 Ohm), power, trim range (at least 6.26 mV) and every loop margin
+hold at all seven. The front end settles within 8.8 ns of the ramp's end at six of them. At
+ff_cold_wcs the `startup` run had not finished after signoff's 30 minutes: after the ramp,
+with `cal` high at code 16, `crossing` chatters and the time step falls to about 27 ps
+(failure notes). The input noise meets 150 nA at all seven, by 1.7 nA at ff_hot_high, where
+the 1.26 V supply raises the input pair's current and widens the band. The walk at ss_hot_bcs
+stays over 120 ps. With low-value load resistors the shaper's gain stage and the comparator's
+first stages lose about half their gain, and the model puts 83 ps of the walk in the
+comparator's overdrive delay between the 2 and 20 uA slopes and 55 ps in half an LSB of residual
+(model run of the previous front end). At ss_cold_high the chain stopped at 4.33 us with
 "timestep too small", during the start-up search. It is the failure seen once before at ss_cold
 (failure notes): while a trim bit changes, both steering switches of the bit can be off at once
 and its current sources drive a floating node. The chain at ff_cold_wcs ran out of signoff's
-time limit beside a CI run, and run again alone it had not finished after 25 CPU minutes,
-more than twice the ff_cold chain, when the session's time ran out. The misses are in
-`signoff/pending`.
+time limit beside a CI run, and run again alone it had not finished after 25 CPU minutes, more
+than twice the ff_cold chain. It starts as the `startup` run does, with `cal` high at code 16.
+The misses are in `signoff/pending`.
 
 ## Layout of the repository
 

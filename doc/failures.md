@@ -135,6 +135,13 @@ or extracted layout).
   and ss_hot_bcs. The TIA and replica alone converge without help at tt with gc low and need
   gmin stepping at ss_cold and with gc high (schematic). Open: no node set was added, because
   the gmin solution matches the settled one.
+- **Operating point of `offset_gc_on` at ss_cold (closed).** With the TIA's 66 fF, 9.8 kOhm
+  keeper and 2.70 pF branch, the tenth mismatch seed at ss_cold failed its operating point with
+  ngspice's default solver: gmin stepping, source stepping and the transient operating point all
+  stopped, so the row had no value in CI. The same deck converges in 7 s with KLU, and a 3 us
+  transient from gc low to gc high settles to the same state (7.23 mV at the select, 35.56 mV at
+  the TIA outputs). The bench now uses KLU, as the AC and loop benches do, and all ten seeds at
+  ss_cold converge (1.42 to 14.7 mV).
 
 ## Shaper and timing comparator
 
@@ -513,6 +520,43 @@ transistor corner against the other passive corner, and both skewed corners hot 
   the real timing comparator, the TIA's band narrows at the fast corners and the input noise is
   148.6 nA at ff_hot_low and 143.1 nA at ss_hot_bcs, within 150 nA at all six corners. The
   ranking above also counted each device twice (TIA and replica section).
+- **Input noise of 154.0 nA at ff_hot_high (closed).** At ff, 1.26 V, 100 C with bcs passives
+  (extracted) the gc-off noise missed 150 nA, with 371.8 MHz of band. The locked fast corner is
+  cold, and the crossed set had run the fast transistors hot only at 1.14 V, where the row
+  passed by 1%. Most of the noise power lies above 300 MHz. From 1.14 to 1.26 V at ff and 100 C
+  the schematic's band widens 8.6% and its noise 3.4%: the input pair's current rises 7.6%,
+  because the bias mirrors' output current and the cascode bias follow the supply, and with
+  both held ideal the band still rose 4.6% through the devices' output conductance. On the
+  schematic every single lever traded about 1% of noise at ff_hot_high for 1% of band at ss_hot:
+  narrower or longer first-stage loads, a larger Miller or feedback capacitor, a lower
+  first-stage resistor, a lower output tail and a smaller branch keeper. Longer first-stage loads
+  in both amplifiers also moved the first-stage level apart at ss_hot and ss_cold, and at
+  ss_cold with `gc` high the operating point fell to the state with no current. Five attempts on
+  the extracted cells:
+  1. The TIA's output tail at 20 instead of 24 times ib gave 145.9 nA, but slowed the gc-off path
+     against the gc-on one by 59 to 97 ps of group delay at 100 MHz. The walk came to 146.5 ps
+     at ss_hot and 218.5 ps at ss_hot_bcs. Not kept.
+  2. The same tail with the select's delay match grown from 0.4 to 1.0 pF restored the group
+     delays, but slowed the gc-on edge (4.27 mV/ns at the 20 uA gc-on pulse at ss_cold), and the
+     walk came to 126.9 ps at ss_cold at code 16. Not kept.
+  3. Cf 66 fF and the keeper at 9.8 kOhm in the TIA, with both amplifiers' Miller branches 10%
+     larger to restore the gc-on delay, gave 148.2 nA, 258.1 MHz at ss_hot and walks of 97.2 and
+     86.7 ps at ss_hot and tt. The larger replica branch took the replica alone to 186.5 MHz at
+     ss_hot against its 200 MHz row, and the chain at ss_cold stopped with "timestep too small"
+     at 4.33 us during the start-up search. Not kept.
+  4. The same Cf and keeper with only the TIA's branch enlarged, from 2.14 to 3.42 pF in three
+     parts a side, which slows the combined gc-on loop and leaves the replica alone as it was.
+     It met every row at the locked corners with 148.3 nA at ff_hot_high, but the third parts
+     changed the extracted device list, so the fixed-seed mismatch draws of every later block
+     changed (the second seed at ss_cold found code 3 instead of 21). One new die at ss_hot has
+     more offset than the trim spans and gave 414.4 ps of walk at code 0, and its chain at
+     ss_cold stopped with "timestep too small" during the search. Not kept.
+  5. The same Cf and keeper, the TIA's branch at 2.70 pF in two halves a side, the most that two
+     of the kit's cmim can hold, so the device list and the draws stay as they were, and the
+     select's delay match at 0.5 pF instead of 0.4 pF for the rest of the gc-on delay. Kept:
+     148.3 nA at ff_hot_high, 278.7 MHz at ss_hot_bcs and 258.3 MHz at ss_hot, a gc-off margin
+     of 60.6 deg at ff_cold, and walks of 80.8 to 107.6 ps at the locked corners and 145.1 ps
+     at ss_hot_bcs (clean-clone CI run of e44232c and `signoff sim benches/crossed.toml`).
 - **Chain stopped at ss_cold_high (open).** With the new trim DAC the chain at ss, 1.26 V and
   -20 C with wcs passives stopped with "timestep too small" at 4.33 us, during the start-up
   search, as it once did at ss_cold with 0.22 pF of delay capacitance (Chain section). While a
@@ -521,4 +565,13 @@ transistor corner against the other passive corner, and both skewed corners hot 
 - **Chain at ff_cold_wcs did not finish (open).** In the first `make crossed` run it ran at low
   priority beside a CI run and passed signoff's time limit. Run again at normal priority, it had
   not finished after 25 CPU minutes, more than twice the ff_cold chain, and was stopped. Its log
-  shows only the initial transient solution, so where the time went was not found.
+  shows only the initial transient solution, so where the time went was not found. With the present
+  TIA the `startup` bench at ff_cold_wcs, which starts like the chain (supply ramp, `cal` high,
+  trim code 16), also ran for over 20 CPU minutes, against 36 s at ff_cold. Cut into shorter
+  runs, it reached 0.9 us in 18 s and 1.12 us in 161 s: after the ramp `crossing` toggled rail
+  to rail 55 times in 90 ns with the shaper's outputs shorted and equal, and the time step fell
+  to about 27 ps. At this corner the half-LSB shift of `cal` at code 16 leaves the timing
+  comparator so close to its trip that its output chatters. The search tolerates chatter, since
+  it takes a majority of 31 samples, but the simulation crawls. Not yet fixed; hysteresis in
+  the comparator's last stage is the first candidate, at a cost in residual offset that has not
+  been sized.
