@@ -543,7 +543,7 @@ calculation.
      - None needed if the share holds.
      - ``tia_ac`` share at 10 and 300 MHz and ``loop_replica`` at every corner.
 
-The covering runs of E1, E2 and F1 to F7, from the clean-clone CI run of e44232c unless named
+The covering runs of E1, E2 and F1 to F7, from the clean-clone CI run of 11b975e unless named
 otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks schematic):
 
 - E1 and F3: ``differentiator_gain`` 0.893, 0.904, 0.904 and 0.878 (model); ``slope_mv_per_ns``

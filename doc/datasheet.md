@@ -83,10 +83,7 @@ the die temperature has moved.
 ## Electrical characteristics
 
 All figures come from `signoff run signoff/odiris.toml` in the clean-clone CI run of commit
-e44232c, whose circuits and logic are those of this release. In that run one mismatch seed's
-operating point in `offset_gc_on` at ss_cold failed with ngspice's default solver, and that
-row's ss_cold figures come from `signoff sim signoff/odiris.toml offset_gc_on --corner ss_cold`
-on the same circuits after the bench moved to KLU. The TIA
+11b975e, whose circuits, benches and logic are those of this release. The TIA
 and the replica are simulated on their extracted layouts (capacitance only) in every bench
 that contains them. The other blocks are simulated on their schematics with junction areas and
 the estimated wire loads of `cells/odiris.spice`. Rows with mismatch give the range over the
