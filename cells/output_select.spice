@@ -24,11 +24,9 @@ XRPN rinn gcb outn vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; as XTPP
 * walk cannot afford. With gc high each output gets a capacitance to vss behind the replica
 * gates' on-resistance. Each side has its own switch node, because a shared node would act as
 * ground for the differential signal in both settings. The 0.75 pF differentiator slows the
-* TIA's output more than the replica's, which took the model's gc-on lead at ss_hot from 60 to
-* 73 ps, so the capacitance grew from 0.27 to 0.4 pF. The TIA's larger Cf and smaller keeper
-* slowed its gc-off response by about 40 ps, and its larger branch takes back only part of it,
-* so the capacitance grew again to 0.5 pF.
-XCDP outp dlp cap_cmim w=18.2u l=18.2u ; 0.5 pF, sized on the chain's group delays
+* TIA's output more than the replica's, and so do the TIA's feedback capacitor and keeper; the
+* TIA's larger Miller branch balances only part of that, and this capacitance the rest.
+XCDP outp dlp cap_cmim w=18.2u l=18.2u ; 0.5 pF, sized on tia_ac's group delays at 100 MHz and the chain's walk
 XCDN outn dln cap_cmim w=18.2u l=18.2u ; as XCDP
 XSDP dlp gc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; 69 Ohm at ss_cold, 7 fF off
 XSDN dln gc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; as XSDP

@@ -85,9 +85,9 @@ the time.
   level while it is off) lowers the gain above the input node's pole and leaves the DC gain
   alone, so the gc-on loop keeps the gc-off loop gain and crossover. The feedback capacitor and
   the keeper, which also damps the gc-off loop, narrow the band at the fast corners, where most
-  of the input noise lies above 300 MHz. They slow the gc-off response by about 40 ps at
-  100 MHz. The TIA's branch, larger than the replica's, and the select's delay match slow the
-  gc-on response by as much.
+  of the input noise lies above 300 MHz. They also slow the gc-off response, and the TIA's
+  branch, larger than the replica's, and the select's delay match slow the gc-on response to
+  match it.
 - `replica`: the same first stage, a switched Miller branch of 2.14 pF, 444 Ohm feedback (400 Ohm
   of rppd and the on-resistance of an 80/160 um switch on its output side) with 0.54 pF, and an
   output stage sized for that feedback, the output select, the CR and the arming input. With

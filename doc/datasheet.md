@@ -171,9 +171,9 @@ group delay at the select is now -3.6, -56.7, -11.5 and +20.8 ps at tt, ss_hot, 
 ff_cold. This is a passive RC after the amplifiers, which the plan ruled out as a delay
 equaliser because it cannot follow their corners. It holds here because most of the lead that
 it balances comes from the input node, which both amplifiers share. The rest comes from the
-TIA's feedback capacitor and keeper, which slow the gc-off response by about 40 ps at 100 MHz;
-the TIA's Miller branch of 2.70 pF, larger than the replica's 2.14 pF, and the capacitor slow the
-gc-on response by as much. What is left is part of the walk that the chain measures at every
+TIA's feedback capacitor and keeper, which slow the gc-off response; the TIA's Miller branch of
+2.70 pF, larger than the replica's 2.14 pF, and the capacitor slow the gc-on response to match.
+What is left is part of the walk that the chain measures at every
 corner.
 
 ## Walk

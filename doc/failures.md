@@ -546,11 +546,11 @@ transistor corner against the other passive corner, and both skewed corners hot 
      at 4.33 us during the start-up search. Not kept.
   4. The same Cf and keeper with only the TIA's branch enlarged, from 2.14 to 3.42 pF in three
      parts a side, which slows the combined gc-on loop and leaves the replica alone as it was.
-     It met every row at the locked corners with 148.3 nA at ff_hot_high, but the third parts
-     changed the extracted device list, so the fixed-seed mismatch draws of every later block
-     changed (the second seed at ss_cold found code 3 instead of 21). One new die at ss_hot has
-     more offset than the trim spans and gave 414.4 ps of walk at code 0, and its chain at
-     ss_cold stopped with "timestep too small" during the search. Not kept.
+     It met every row without mismatch at the locked corners, with 148.3 nA at ff_hot_high,
+     but the third parts changed the extracted device list, so the fixed-seed mismatch draws of
+     every later block changed (the second seed at ss_cold found code 3 instead of 21). One
+     new die at ss_hot has more offset than the trim spans and gave 414.4 ps of walk at code
+     0, and its chain at ss_cold stopped with "timestep too small" during the search. Not kept.
   5. The same Cf and keeper, the TIA's branch at 2.70 pF in two halves a side, the most that two
      of the kit's cmim can hold, so the device list and the draws stay as they were, and the
      select's delay match at 0.5 pF instead of 0.4 pF for the rest of the gc-on delay. Kept:
@@ -565,8 +565,8 @@ transistor corner against the other passive corner, and both skewed corners hot 
 - **Chain at ff_cold_wcs did not finish (open).** In the first `make crossed` run it ran at low
   priority beside a CI run and passed signoff's time limit. Run again at normal priority, it had
   not finished after 25 CPU minutes, more than twice the ff_cold chain, and was stopped. Its log
-  shows only the initial transient solution, so where the time went was not found. With the present
-  TIA the `startup` bench at ff_cold_wcs, which starts like the chain (supply ramp, `cal` high,
+  shows only the initial transient solution, so where the time went was not found. With the
+  present TIA the `startup` bench at ff_cold_wcs, which starts like the chain (supply ramp, `cal` high,
   trim code 16), also ran for over 20 CPU minutes, against 36 s at ff_cold. Cut into shorter
   runs, it reached 0.9 us in 18 s and 1.12 us in 161 s: after the ramp `crossing` toggled rail
   to rail 55 times in 90 ns with the shaper's outputs shorted and equal, and the time step fell
