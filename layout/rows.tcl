@@ -227,7 +227,7 @@ proc sidecap {name size left row top bottom} {
     if {$y + 2.4 > $centre + $height / 2.0 || $y - 2.4 < $centre - $height / 2.0} {
         error "$name does not cover row $row"
     }
-    set stack [expr {$centre + $height / 2.0 + 0.6}]
+    set stack [expr {$centre + $height / 2.0 + 0.8}]   ;# plates 0.6 apart, as wide Metal5 needs (M5.f)
     set x [expr {$left + $width / 2.0 + 0.6}]
     device $name cap_cmim $x $centre [list w $width l $height doports 0]
     set low [expr {$y - 0.9}]

@@ -317,8 +317,9 @@ cases check the compression law as well.
 
 The TIA (80.0 x 221.4 um) and the replica (92.3 x 285.1 um) are drawn in Magic from the kit's
 device generators, with two-row common-centroid input pairs and output stages. Both are DRC
-clean and LVS matched (`signoff run signoff/tia.toml` and `signoff/replica.toml`). Their
-extracted wiring adds 696 and 1038 fF. The other blocks are not drawn yet, and the wires
+clean and LVS matched (`signoff run signoff/tia.toml` and `signoff/replica.toml`), and meet the
+wide-metal spacing rules, which the kit's deck misses where two wide lines face each other
+(`tests/test_wide_space.py`). Their extracted wiring adds 693 and 1037 fF. The other blocks are not drawn yet, and the wires
 between blocks keep the estimated loads of `cells/odiris.spice`.
 
 ![TIA layout](tia_layout.png) ![Replica layout](replica_layout.png)

@@ -368,6 +368,12 @@ or extracted layout).
   output select instead (below, under Start-up search and model).
 - **Magic exits 0 after a Tcl error in a layout script.** The build still fails, because the post
   step then finds no GDS; the Magic log in `build/layout/` gives the cause.
+- **Stacked MIM capacitors 0.4 um apart on Metal5 (M5.f).** Each cap_cmim's Metal5 plate reaches
+  0.6 um past its MIM, and the capacitors beside the rows were stacked 1.6 um apart, so 30 um
+  plates faced each other 0.4 um apart (three places in the TIA, one in the replica), where wide
+  Metal5 needs 0.6 um. signoff's DRC passed them: the kit's deck misses two wide lines facing
+  each other. The stack keeps 1.8 um between MIMs, and `layout/wide_space.drc`
+  (`tests/test_wide_space.py`) checks the wide-metal spacing rules on both cells.
 
 ## Chain
 
