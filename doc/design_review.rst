@@ -543,15 +543,15 @@ calculation.
      - None needed if the share holds.
      - ``tia_ac`` share at 10 and 300 MHz and ``loop_replica`` at every corner.
 
-The covering runs of E1, E2 and F1 to F7, from the clean-clone CI run of 11b975e unless named
+The covering runs of E1, E2 and F1 to F7, from the clean-clone CI run of 5e4c74a unless named
 otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks schematic):
 
 - E1 and F3: ``differentiator_gain`` 0.893, 0.904, 0.904 and 0.878 (model); ``slope_mv_per_ns``
-  5.36, 4.02, 4.86 and 5.85 (was 4.08, 3.06, 3.62 and 4.70); ``walk_ps`` 84.8, 95.5, 107.6 and
-  80.8. At ss_hot_bcs the walk is 145.1 ps (``make crossed``), still over 120 ps: the
+  5.36, 4.03, 4.86 and 5.85 (was 4.08, 3.06, 3.62 and 4.70); ``walk_ps`` 84.7, 95.5, 107.6 and
+  80.4. At ss_hot_bcs the walk is 144.7 ps (``make crossed``), still over 120 ps: the
   comparator's overdrive delay there follows the gain that its low-value load resistors lose.
 - E2 and F1: ``latch_errors`` 0 at every corner, the noise fall ahead of ``arm`` included. The
-  latch's delay from ``crossing`` to ``stop`` is 1347, 2024, 1885 and 916 ps (model latch runs).
+  latch's delay from ``crossing`` to ``stop`` is 1347, 2024, 1885 and 917 ps (model latch runs).
   ``noisy_chain`` before the new differentiator gave no early, missed or extra stop in 40
   noisy windows of every stop case at ss_hot and 10 at tt, and none with the landed latch
   either, so the noise runs did not reproduce E2. The noisy chain was not repeated on the
@@ -561,7 +561,7 @@ otherwise (tt, ss_hot, ss_cold, ff_cold; TIA and replica extracted, other blocks
 - F5: the bench prints each source's density, band and rms in the run against its record.
 - F6: CI holds the latch's sequences, and the noisy chain runs as make targets.
 - F7: share 0.894 to 0.905 at 10 MHz and 0.903 to 0.912 at 300 MHz; replica margins 76.6 to
-  86.6 deg (ss_cold converges with a 1 TOhm node shunt in that deck).
+  86.5 deg (ss_cold converges with a 1 TOhm node shunt in that deck).
 
 Findings on the released design
 -------------------------------

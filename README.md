@@ -45,11 +45,11 @@ not met and every part that is not built, each with its reason.
 `doc/datasheet.md` gives every row at every corner with its view and the run that made it, and
 the main curves. In short, on the committed tree:
 
-- Every binding row of the specification is met at the four locked corners. The walk is 84.8,
-  95.5, 107.6 and 80.8 ps at tt, ss_hot, ss_cold and ff_cold (limit 120), and the input noise
-  125.0, 120.1, 108.4 and 132.1 nA (limit 150).
+- Every binding row of the specification is met at the four locked corners. The walk is 84.7,
+  95.5, 107.6 and 80.4 ps at tt, ss_hot, ss_cold and ff_cold (limit 120), and the input noise
+  125.0, 120.1, 108.5 and 132.1 nA (limit 150).
 - The differentiator hands the gain-stage input 0.88 to 0.90 of its signal (project row, at
-  least 0.85), and the zero-crossing slope there is 4.02 to 5.85 mV/ns.
+  least 0.85), and the zero-crossing slope there is 4.03 to 5.85 mV/ns.
 - The offset after the start-up search is at most 0.229 mV over 10 seeds at every corner
   (limit 0.3), and the model's walk agrees with the transistors within 11.5 ps at tt (limit 20).
 - The logic's testbench, reset test and flow rows are met: no failed check in 136 searches,
@@ -60,21 +60,21 @@ the main curves. In short, on the committed tree:
   run before the new differentiator and not yet repeated on this tree).
 - Of the project's own rows, the gc-on noise (520.8 nA at ff_cold, limit 500), the arming
   threshold's tracking under mismatch (17 of 40 seeds over 15%) and the walk under mismatch
-  (136.5 ps in one of four seeds at ss_cold) are missed.
-- Of the stretch rows, the gc-off jitter is met (at most 9.49 ps, model), and the gc-on jitter
+  (134.9 ps in one of four seeds at ss_cold) are missed.
+- Of the stretch rows, the gc-off jitter is met (at most 9.50 ps, model), and the gc-on jitter
   (31 to 63 ps), the 60 ps walk and the 5.5 mV/ns slope (met at ff_cold only, 0.14 short at
   tt) are missed.
-- At the crossed corners below, the walk misses at ss_hot_bcs (145.1 ps), the chain at
+- At the crossed corners below, the walk misses at ss_hot_bcs (144.7 ps), the chain at
   ss_cold_high stopped during the start-up search, and the chain at ff_cold_wcs did not finish.
   The input noise meets 150 nA at all seven, at most 148.3 nA at ff, 1.26 V and 100 C.
 
 `signoff/pending` lists the missed rows with their best figures. The gc-on noise and the arming
 threshold have at least three recorded attempts each in `doc/failures.md`. The walk under
-mismatch and at ss_hot_bcs have fewer. The clean-clone CI run (`.ci/run`) of commit 11b975e,
-whose circuits and benches are those of this tree, passed in 26.4 minutes on 8 cores with
-nothing beside it (184 CPU minutes, the spec rows 22 minutes of it), within the 30 minutes
-that CI should take. The chains, the mismatch chains and the calibration samples take most of
-the time.
+mismatch and at ss_hot_bcs have fewer. The clean-clone CI run (`.ci/run`) of commit 5e4c74a,
+whose circuits and benches are those of this tree, passed in 18.7 minutes on 8 cores with
+nothing beside it (the spec rows 15.1 minutes of it), within the 30 minutes that CI should
+take; earlier runs of the same benches took up to 27.7 minutes. The chains, the mismatch
+chains and the calibration samples take most of the time.
 
 ## How it works
 
@@ -269,22 +269,24 @@ zero can still go the wrong way under noise, and the search then ends one code o
 
 The four locked corners keep process, supply and temperature in step. `make crossed` runs
 every block's benches and the chain, outside CI, at seven corners that cross them within the
-specification's ranges (`benches/crossed.toml`). The figures below come from two
-`signoff sim benches/crossed.toml` runs of the circuits of this tree: every block bench at all
-seven corners, and the chain at the other five. The chain at ss_cold_high and
-ff_cold_wcs was not run again on this tree; its entries come from the run of the previous
-front end, whose trim DAC is the same. The TIA and replica are extracted and every other block
+specification's ranges (`benches/crossed.toml`). The figures below come from three
+`signoff sim benches/crossed.toml` runs of the circuits and layouts of this tree: every block
+bench but `startup` at all seven corners, `startup` at all but ff_cold_wcs, and the chain at
+all but ss_cold_high and ff_cold_wcs. Those two chains were not run again on this tree; their
+entries come from the run of the previous front end, whose trim DAC is the same. `startup` at
+ff_cold_wcs comes from a run of the present circuits with the capacitors beside the rows
+stacked 0.2 um closer. The TIA and replica are extracted and every other block
 is on its schematic.
 
 | corner | process, supply, temperature, passives | walk (ps) | input noise (nA) | bandwidth (MHz) | smallest margin (deg) | stop errors |
 |---|---|---|---|---|---|---|
-| `ss_cold_high` | ss, 1.26 V, -20 C, wcs | **stopped** | 112.1 | 335.8 | 66.0 | **stopped** |
-| `ff_hot_low` | ff, 1.14 V, 100 C, bcs | 95.9 | 143.4 | 327.5 | 65.1 | 0 |
-| `ff_hot_high` | ff, 1.26 V, 100 C, bcs | 78.1 | 148.3 | 354.2 | 63.6 | 0 |
-| `ss_hot_bcs` | ss, 1.14 V, 100 C, bcs | **145.1** | 138.4 | 278.7 | 67.8 | 0 |
-| `ff_cold_wcs` | ff, 1.26 V, -20 C, wcs | **not finished** | 113.5 | 367.2 | 66.7 | **not finished** |
-| `sf_hot_low` | sf, 1.14 V, 100 C, typical | 83.8 | 130.7 | 292.6 | 67.3 | 0 |
-| `fs_hot_low` | fs, 1.14 V, 100 C, typical | 90.6 | 129.6 | 285.5 | 67.3 | 0 |
+| `ss_cold_high` | ss, 1.26 V, -20 C, wcs | **stopped** | 112.1 | 335.6 | 66.1 | **stopped** |
+| `ff_hot_low` | ff, 1.14 V, 100 C, bcs | 95.2 | 143.5 | 327.4 | 65.2 | 0 |
+| `ff_hot_high` | ff, 1.26 V, 100 C, bcs | 77.3 | 148.3 | 354.1 | 63.7 | 0 |
+| `ss_hot_bcs` | ss, 1.14 V, 100 C, bcs | **144.7** | 138.5 | 278.6 | 67.9 | 0 |
+| `ff_cold_wcs` | ff, 1.26 V, -20 C, wcs | **not finished** | 113.5 | 367.0 | 66.8 | **not finished** |
+| `sf_hot_low` | sf, 1.14 V, 100 C, typical | 83.9 | 130.8 | 292.5 | 67.3 | 0 |
+| `fs_hot_low` | fs, 1.14 V, 100 C, typical | 89.7 | 129.6 | 285.4 | 67.4 | 0 |
 
 Transimpedance (3328 to 4299 Ohm), power, trim range (at least 6.26 mV) and every loop margin
 hold at all seven. The front end settles within 8.8 ns of the ramp's end at six of them. At

@@ -83,7 +83,7 @@ the die temperature has moved.
 ## Electrical characteristics
 
 All figures come from `signoff run signoff/odiris.toml` in the clean-clone CI run of commit
-11b975e, whose circuits, benches and logic are those of this release. The TIA
+5e4c74a, whose circuits, benches and logic are those of this release. The TIA
 and the replica are simulated on their extracted layouts (capacitance only) in every bench
 that contains them. The other blocks are simulated on their schematics with junction areas and
 the estimated wire loads of `cells/odiris.spice`. Rows with mismatch give the range over the
@@ -93,23 +93,23 @@ schematic alone or the model.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | view | status |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance, disabled replica attached (Ohm) | 3200 to 4800 | 3836 | 4192 | 4223 | 3479 | `tia_ac` | extracted | met |
-| bandwidth, disabled replica attached (MHz) | at least 250 | 332.8 | 258.3 | 309.2 | 413.2 | `tia_ac` | extracted | met |
-| input noise to 1 GHz, gc off (nA) | at most 150 | 125.0 | 120.1 | 108.4 | 132.1 | `tia_noise` | extracted | met |
-| TIA phase margin, worse setting (deg) | at least 55 | 64.9 | 69.2 | 66.7 | 60.6 | `loop_tia` | extracted | met |
+| bandwidth, disabled replica attached (MHz) | at least 250 | 332.7 | 258.2 | 309.0 | 413.0 | `tia_ac` | extracted | met |
+| input noise to 1 GHz, gc off (nA) | at most 150 | 125.0 | 120.1 | 108.5 | 132.1 | `tia_noise` | extracted | met |
+| TIA phase margin, worse setting (deg) | at least 55 | 65.0 | 69.2 | 66.8 | 60.7 | `loop_tia` | extracted | met |
 | TIA common-mode margin (deg) | at least 55 | 94.4 | 97.4 | 94.9 | 93.3 | `loop_tia` | extracted | met |
-| replica phase margin, gc on (deg) | at least 55 | 81.5 | 84.3 | 86.6 | 76.6 | `loop_replica` | extracted | met |
+| replica phase margin, gc on (deg) | at least 55 | 81.5 | 84.3 | 86.5 | 76.6 | `loop_replica` | extracted | met |
 | replica common-mode margin (deg) | at least 55 | 77.9 | 78.1 | 77.9 | 77.9 | `loop_replica` | extracted | met |
-| start-up settling after the ramp (ns) | at most 1000 | 4.0 | 18.5 | 11.3 | 0.5 | `startup` | extracted | met |
+| start-up settling after the ramp (ns) | at most 1000 | 4.0 | 18.5 | 13.0 | 0.5 | `startup` | extracted | met |
 | stop errors, whole chain | 0 | 0 | 0 | 0 | 0 | `chain` | extracted | met |
-| walk, 2 to 200 uA (ps) | at most 120 | 84.8 | 95.5 | 107.6 | 80.8 | `chain` | extracted | met |
+| walk, 2 to 200 uA (ps) | at most 120 | 84.7 | 95.5 | 107.6 | 80.4 | `chain` | extracted | met |
 | walk, stretch (ps) | at most 60 | as above | | | | `chain` | extracted | missed (stretch) |
 | power, gc on (mW) | at most 18 | 13.02 | | | | `power` | extracted | met |
 | trim range (mV) | at least 6 | 6.90 | 7.52 | 7.23 | 6.35 | `trim` | schematic | met |
 | offset after calibration (mV) | at most 0.3 | 0.029 to 0.192 | 0.008 to 0.226 | 0.010 to 0.229 | 0.021 to 0.199 | `calibration` | schematic | met |
 | offset before trim (mV) | reported | -4.70 to 2.74 | -5.47 to 3.45 | -4.41 to 2.78 | -4.32 to 2.54 | `calibration` | schematic | reported |
 | model walk against transistors (ps) | at most 20 | 11.5 | | | | `model_check` | model and extracted | met |
-| jitter at 20 uA, gc off, stretch (ps rms) | at most 15 | 6.69 | 9.49 | 6.11 | 5.72 | `model` | model | met (stretch) |
-| jitter at 20 uA, gc on, stretch (ps rms) | at most 15 | 39.31 | 62.87 | 36.38 | 30.96 | `model` | model | missed (stretch) |
+| jitter at 20 uA, gc off, stretch (ps rms) | at most 15 | 6.70 | 9.50 | 6.11 | 5.72 | `model` | model | met (stretch) |
+| jitter at 20 uA, gc on, stretch (ps rms) | at most 15 | 39.30 | 62.86 | 36.37 | 30.95 | `model` | model | missed (stretch) |
 | logic testbench failures | 0 | 0 | | | | `rtl` | RTL | met |
 | logic searches checked | at least 32 | 136 | | | | `rtl` | RTL | met |
 | logic setup slack, slow and fast (ns) | at least 0 | 11.15 | | | | `flow` | routed | met |
@@ -124,17 +124,17 @@ The project adds rows of its own, which gate CI like the specification's:
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | view | status |
 |---|---|---|---|---|---|---|---|---|
 | input noise to 1 GHz, gc on, at the select (nA) | at most 500 | 488.7 | 462.5 | 404.5 | 520.8 | `tia_noise` | extracted | missed at ff_cold |
-| offset at the select, gc on, 10 seeds (mV) | at most 20 | 1.55 to 12.6 | 0.01 to 10.95 | 1.42 to 14.7 | 2.66 to 13.98 | `offset_gc_on` | extracted | met |
+| offset at the select, gc on, 10 seeds (mV) | at most 20 | 1.29 to 18.24 | 0.81 to 16.76 | 0.29 to 19.58 | 1.49 to 19.21 | `offset_gc_on` | extracted | met |
 | offset left by the search, 10 seeds (mV) | at most 0.29 | as the offset after calibration | | | | `calibration` | schematic | met |
 | offset left by the search with the input's noise, 4 seeds (mV) | at most 0.3 | 0.055 to 0.192 | | | | `calibration_noisy` | schematic | met |
-| walk at the code found, 4 seeds (ps) | at most 120 | | 55.2 to 111.1 | 74.1 to 136.5 | | `mismatch_chain` | extracted | missed in one seed at ss_cold |
+| walk at the code found, 4 seeds (ps) | at most 120 | | 54.2 to 108.7 | 67.1 to 134.9 | | `mismatch_chain` | extracted | missed in one seed at ss_cold |
 | stop errors at the code found, 4 seeds | 0 | | 0 | 0 | | `mismatch_chain` | extracted | met |
-| arming threshold against V(arm_th)/50, 10 seeds (%) | at most 15 | 4.9 to 41.6 | 2.6 to 44.5 | 6.5 to 35.4 | 3.2 to 38.3 | `arm_threshold` | extracted | missed (17 of 40 seeds) |
-| arming margin to the 0.5 uA peak, 10 seeds (mV) | at least 1 | 1.34 to 2.68 | 1.25 to 2.56 | 1.28 to 2.53 | 1.46 to 2.88 | `arm_threshold` | extracted | met |
-| arming margin to the 2 uA peak, 10 seeds (mV) | at least 1 | 3.01 to 4.31 | 3.06 to 4.37 | 3.65 to 4.83 | 2.67 to 3.99 | `arm_threshold` | extracted | met |
+| arming threshold against V(arm_th)/50, 10 seeds (%) | at most 15 | 4.9 to 41.6 | 2.6 to 44.5 | 6.2 to 35.4 | 3.2 to 38.3 | `arm_threshold` | extracted | missed (17 of 40 seeds) |
+| arming margin to the 0.5 uA peak, 10 seeds (mV) | at least 1 | 1.32 to 2.66 | 1.22 to 2.51 | 1.26 to 2.53 | 1.45 to 2.88 | `arm_threshold` | extracted | met |
+| arming margin to the 2 uA peak, 10 seeds (mV) | at least 1 | 3.13 to 4.39 | 3.21 to 4.47 | 3.72 to 4.91 | 2.70 to 4.04 | `arm_threshold` | extracted | met |
 | stop latch sequences, wrong states | 0 | 0 | 0 | 0 | 0 | `latch` | schematic | met |
 | differentiator's high-frequency gain | at least 0.85 | 0.893 | 0.904 | 0.904 | 0.878 | `model` | model | met |
-| slope at the gain-stage input, stretch (mV/ns) | at least 5.5 | 5.36 | 4.02 | 4.86 | 5.85 | `chain` | extracted | missed (stretch) at three corners |
+| slope at the gain-stage input, stretch (mV/ns) | at least 5.5 | 5.36 | 4.03 | 4.86 | 5.85 | `chain` | extracted | missed (stretch) at three corners |
 | differentiator R C (ns) | 0.45 to 0.9 | 0.663 | | | | `model` | model | met |
 
 The rows of the noisy chain are judged by `make noisy-chain` outside CI, below.
@@ -142,8 +142,8 @@ The rows of the noisy chain are judged by `make noisy-chain` outside CI, below.
 ## Gain control
 
 With `gc` low the replica is disabled, and the TIA must not notice it. At tt the TIA alone gives
-3832 Ohm, 420.5 MHz and 114.9 nA of input noise, and with the disabled replica attached 3836 Ohm,
-332.8 MHz and 125.0 nA (`tia_ac`, `tia_noise`, extracted). The replica costs 21% of the bandwidth
+3832 Ohm, 420.3 MHz and 114.9 nA of input noise, and with the disabled replica attached 3836 Ohm,
+332.7 MHz and 125.0 nA (`tia_ac`, `tia_noise`, extracted). The replica costs 21% of the bandwidth
 through its input capacitance and its open feedback switch, and adds 18% to the noise power. Every
 corner keeps both rows with the replica attached. At the fast corners most of the input noise
 lies above 300 MHz, so the TIA's 66 fF feedback capacitor and 9.8 kOhm branch keeper, which
@@ -167,7 +167,7 @@ In the pulse the gc-on front end answers sooner than the gc-off one. Without a c
 gc-on stop edges came 52 to 93 ps before the gc-off edges of the same select signal at every
 corner, which the group delays at 100 MHz do not show. With `gc` high a 0.5 pF capacitor on each
 select output delays the replica's signal behind the select's gates, and the gc-on minus gc-off
-group delay at the select is now -3.6, -56.7, -11.5 and +20.8 ps at tt, ss_hot, ss_cold and
+group delay at the select is now -3.3, -56.0, -11.1 and +20.9 ps at tt, ss_hot, ss_cold and
 ff_cold. This is a passive RC after the amplifiers, which the plan ruled out as a delay
 equaliser because it cannot follow their corners. It holds here because most of the lead that
 it balances comes from the input node, which both amplifiers share. The rest comes from the
@@ -186,19 +186,19 @@ stop's delay against the earliest stop of the same code at that corner.
 
 | corner | code found | walk at the code found (ps) | at code 15 | at code 16 | slope at the gain-stage input (mV/ns) | model walk (ps) |
 |---|---|---|---|---|---|---|
-| tt | 15 | 75.7 | 75.7 | 84.8 | 5.36 | 72.9 |
-| ss_hot | 15 | 84.7 | 84.5 | 95.5 | 4.02 | 83.6 |
-| ss_cold | 15 | 64.5 | 64.5 | 107.6 | 4.86 | 91.1 |
-| ff_cold | 16 | 70.7 | 80.8 | 70.6 | 5.85 | 71.8 |
+| tt | 15 | 75.1 | 75.1 | 84.7 | 5.36 | 72.8 |
+| ss_hot | 15 | 84.6 | 84.6 | 95.5 | 4.03 | 83.5 |
+| ss_cold | 15 | 66.1 | 66.0 | 107.6 | 4.86 | 91.2 |
+| ff_cold | 16 | 70.6 | 80.4 | 70.7 | 5.85 | 71.2 |
 
 The walk meets 120 ps at every corner, by 12.4 ps at ss_cold. The differentiator now hands the
 gain-stage input 0.88 to 0.90 of its signal (0.63 before), so the 2 uA zero crossing is 30 to
 40% steeper there and half an LSB of residual costs less. At code 16 the residual makes the
 small pulses early, and the 200 uA gc-on stop, which the front end's compression delays, is the
 latest. The chain's walk at ss_cold moved by about 2.5 ps between ngspice's truncation
-tolerances of 1 and 7 (earlier design). Under mismatch the walk at the code found is 55.2 to
-136.5 ps in the eight seeds at ss_hot and ss_cold. The seed over 120 ps (ss_cold, code 21) puts
-the 200 uA gc-on stop 136 ps after the 20 uA gc-on stop, the compression at 200 uA and the
+tolerances of 1 and 7 (earlier design). Under mismatch the walk at the code found is 54.2 to
+134.9 ps in the eight seeds at ss_hot and ss_cold. The seed over 120 ps (ss_cold, code 21) puts
+the 200 uA gc-on stop 135 ps after the 20 uA gc-on stop, the compression at 200 uA and the
 residual on the 20 uA gc-on slope together, and stays open.
 
 ## Stop timing and noise
@@ -209,10 +209,10 @@ latch, whose flip-flop samples on `crossing` delayed by a chain of slow inverter
 
 | corner | pulse start to `stop`, every case at the code found (ns) | falling `crossing` to `stop` (ps) |
 |---|---|---|
-| tt | 4.453 to 4.576 | 1347 |
-| ss_hot | 5.491 to 5.649 | 2024 |
-| ss_cold | 5.210 to 5.326 | 1885 |
-| ff_cold | 3.676 to 3.747 | 916 |
+| tt | 4.453 to 4.575 | 1347 |
+| ss_hot | 5.490 to 5.648 | 2024 |
+| ss_cold | 5.209 to 5.325 | 1885 |
+| ff_cold | 3.676 to 3.747 | 917 |
 
 The first column comes from `chain` (extracted front end), the second from the model's latch
 runs in `model` (schematic latch, 1 pF on `stop`). Over the corners the offset moves by about
@@ -319,8 +319,9 @@ The TIA (80.0 x 221.4 um) and the replica (92.3 x 285.1 um) are drawn in Magic f
 device generators, with two-row common-centroid input pairs and output stages. Both are DRC
 clean and LVS matched (`signoff run signoff/tia.toml` and `signoff/replica.toml`), and meet the
 wide-metal spacing rules, which the kit's deck misses where two wide lines face each other
-(`tests/test_wide_space.py`). Their extracted wiring adds 693 and 1037 fF. The other blocks are not drawn yet, and the wires
-between blocks keep the estimated loads of `cells/odiris.spice`.
+(`tests/test_wide_space.py`). Their extracted wiring adds 693 and 1037 fF. The other blocks
+are not drawn yet, and the wires between blocks keep the estimated loads of
+`cells/odiris.spice`.
 
 ![TIA layout](tia_layout.png) ![Replica layout](replica_layout.png)
 
@@ -328,16 +329,17 @@ between blocks keep the estimated loads of `cells/odiris.spice`.
 
 - The gc-on input noise misses the project's own 500 nA at ff_cold (520.8 nA).
 - At corners that cross the four above (`make crossed`, README), the walk misses at ss
-  transistors, 1.14 V and 100 C with bcs passives (145.1 ps), because the gain stage and the
+  transistors, 1.14 V and 100 C with bcs passives (144.7 ps), because the gain stage and the
   comparator's first stages lose about half their gain with low-value load resistors. At ss
   transistors, 1.26 V and -20 C with wcs passives the chain stopped during the start-up search,
   where a trim bit's steering switches can both be off while the bit changes. At ff
   transistors, 1.26 V and -20 C with wcs passives neither the chain nor the `startup` run
   finished in signoff's time: after the ramp, with `cal` high at code 16, `crossing` chatters
   and the time step falls to about 27 ps.
-- Under mismatch one of four seeds at ss_cold gives a walk of 136.5 ps at the code it found.
-- The arming threshold tracks V(arm_th)/50 within 2.9 to 6.7% without mismatch, but its offset
-  (about 0.45 mV sigma at the TIA output) takes 17 of 40 seeds beyond 15% at V(arm_th) = 0.1 V.
+- Under mismatch one of four seeds at ss_cold gives a walk of 134.9 ps at the code it found.
+- The arming threshold tracks V(arm_th)/50 within 2.7 to 6.7% without mismatch (`signoff sim
+  signoff/odiris.toml arm_threshold --samples 0`), but its offset (about 0.45 mV sigma at the
+  TIA output) takes 17 of 40 seeds beyond 15% at V(arm_th) = 0.1 V.
   The margins to the 0.5 and 2 uA pulses at V(arm_th) = 0.2 V hold in every seed.
 - The gc-on jitter at 20 uA (31 to 63 ps rms, model) is set by the timing path's own noise
   against a tenth of the gc-off signal.

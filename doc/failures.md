@@ -138,10 +138,10 @@ or extracted layout).
 - **Operating point of `offset_gc_on` at ss_cold (closed).** With the TIA's 66 fF, 9.8 kOhm
   keeper and 2.70 pF branch, the tenth mismatch seed at ss_cold failed its operating point with
   ngspice's default solver: gmin stepping, source stepping and the transient operating point all
-  stopped, so the row had no value in CI. The same deck converges in 7 s with KLU, and a 3 us
-  transient from gc low to gc high settles to the same state (7.23 mV at the select, 35.56 mV at
-  the TIA outputs). The bench now uses KLU, as the AC and loop benches do, and all ten seeds at
-  ss_cold converge (1.42 to 14.7 mV).
+  stopped, so the row had no value in CI. The same deck converged in 7 s with KLU, and a 3 us
+  transient from gc low to gc high settled to the same state. The bench now uses KLU, as the AC
+  and loop benches do, and every seed at every corner converges (clean-clone CI run of
+  5e4c74a).
 
 ## Shaper and timing comparator
 
