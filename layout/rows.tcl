@@ -223,11 +223,12 @@ proc sidecap {name size left row top bottom} {
     global centres stack
     lassign [concat $size $size] width height
     set y [lindex $centres $row]
-    set centre [expr {max($y, $stack + 1.0 + $height / 2.0)}]
+    # Each Metal5 plate reaches 0.6 um past its MIM, and wide Metal5 keeps 0.6 um (M5.f).
+    set centre [expr {max($y, $stack + 1.8 + $height / 2.0)}]
     if {$y + 2.4 > $centre + $height / 2.0 || $y - 2.4 < $centre - $height / 2.0} {
         error "$name does not cover row $row"
     }
-    set stack [expr {$centre + $height / 2.0 + 0.8}]   ;# plates 0.6 apart, as wide Metal5 needs (M5.f)
+    set stack [expr {$centre + $height / 2.0}]
     set x [expr {$left + $width / 2.0 + 0.6}]
     device $name cap_cmim $x $centre [list w $width l $height doports 0]
     set low [expr {$y - 0.9}]

@@ -24,17 +24,18 @@ def wide_space(gds):
     run = subprocess.run(["klayout", "-b", "-r", str(SCRIPT), "-rd", f"input={gds}"],
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
-    places, rule = {}, None
+    places, counts, rule = {}, {}, None
     for line in run.stdout.splitlines():
         if m := re.fullmatch(r"(M\d\.[ef]) (\d+)", line):
             rule = m[1]
             places[rule] = []
-            count = int(m[2])
+            counts[rule] = int(m[2])
         elif m := re.fullmatch(r"  at (-?[\d.]+) (-?[\d.]+)", line):
             places[rule].append((float(m[1]), float(m[2])))
         else:
             raise AssertionError(f"unread line from {SCRIPT.name}: {line!r}")
     assert sorted(places) == sorted(RULES), f"rules printed: {sorted(places)}"
+    assert all(len(places[rule]) == counts[rule] for rule in RULES), f"counts {counts} against places {places}"
     return places
 
 
